@@ -11,6 +11,6 @@ netlists: $(NETLISTS)
 # xschem wants a user folder even where HOME is empty
 $(BUILD)/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(BUILD)/xschem $${HOME:-/tmp}/.xschem
-	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) \
+	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) \
 	    -o $(BUILD)/xschem -N $*.spice $<
 	@test -s $@

@@ -1,0 +1,113 @@
+Hosvane start-up from an empty output
+* ==============================================================================
+* startup.sp  Start-up from VOUT = 0 into a light load
+* ==============================================================================
+
+.param vdd=0.9 ipscale=1.0 ip=150u iload=2u
+.param rstrap=10k
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 27
+.include ../build/xschem/hv_pair.spice
+.include ../build/xschem/hv_nsw.spice
+.include ../build/xschem/hv_cmp.spice
+.include ../spice/hv_core.spice
+
+* ------------------------------------------------------------------------------
+* Transducer: IP sine with CP and RP, floating between VP and VN
+* ------------------------------------------------------------------------------
+Iip    vn vp_t  SIN(0 {ip*ipscale} 200)
+Cp     vp_t vn  100n
+Rp     vp_t vn  100Meg
+Vin    vp_t vp  0
+
+* ------------------------------------------------------------------------------
+* Output, load and comparator supply
+* ------------------------------------------------------------------------------
+Cout   vout 0   1u
+Iload  vout 0   {iload}
+Vddc   vout vddc 0
+
+* ------------------------------------------------------------------------------
+* Trim straps at code 10000 and TM low, driven from VOUT through a resistance
+* ------------------------------------------------------------------------------
+Ehigh  strap_hi 0 vout 0 1
+Rt14   strap_hi t1_4 {rstrap}
+Rt13   0        t1_3 {rstrap}
+Rt12   0        t1_2 {rstrap}
+Rt11   0        t1_1 {rstrap}
+Rt10   0        t1_0 {rstrap}
+Rt24   strap_hi t2_4 {rstrap}
+Rt23   0        t2_3 {rstrap}
+Rt22   0        t2_2 {rstrap}
+Rt21   0        t2_1 {rstrap}
+Rt20   0        t2_0 {rstrap}
+Rtm    0        tm   {rstrap}
+Cdec1  dec1 0 5f
+Cdec2  dec2 0 5f
+
+Xdut   vp vn vout vddc 0 t1_4 t1_3 t1_2 t1_1 t1_0 t2_4 t2_3 t2_2 t2_1 t2_0 tm dec1 dec2
++ hv_core
+
+.ic v(vout)=0
+.option method=gear reltol=1e-4 abstol=1e-12 vntol=1u
+
+.control
+set num_threads=1
+save vout xdut.gn1 xdut.gn2
+tran 5u 120m 0 10u uic
+
+* ------------------------------------------------------------------------------
+* Time to 0.8 V
+* ------------------------------------------------------------------------------
+* Each measure starts from a negative mark, because a failed meas keeps the
+* value it had. A mark still negative afterwards is reported, not printed.
+let t08 = -1
+meas tran t08 when v(vout)=0.8 rise=1
+if t08 > 0
+  let t08_ms = 1000 * t08
+  print t08_ms
+else
+  echo "startup: error: VOUT never reaches 0.8 V in 120 ms"
+end
+
+* ------------------------------------------------------------------------------
+* First cycle in which both switch gates rise above VOUT / 2
+* ------------------------------------------------------------------------------
+* A gate counts once it is 50 mV clear of VOUT / 2, so a floating gate near
+* an empty output does not count as driven.
+let drive1 = v(xdut.gn1) - 0.5 * v(vout) - 0.05
+let drive2 = v(xdut.gn2) - 0.5 * v(vout) - 0.05
+let active = -1
+let cycle = 0
+while cycle < 24
+  let from = cycle * 5m
+  let to = from + 5m
+  let peak1 = -1
+  let peak2 = -1
+  meas tran peak1 max drive1 from=$&from to=$&to
+  meas tran peak2 max drive2 from=$&from to=$&to
+  if peak1 > 0
+    if peak2 > 0
+      let up1 = from
+      let up2 = from
+      meas tran up1 when drive1=0 rise=1 from=$&from to=$&to
+      meas tran up2 when drive2=0 rise=1 from=$&from to=$&to
+      let active = up1
+      if up2 > up1
+        let active = up2
+      end
+      break
+    end
+  end
+  let cycle = cycle + 1
+end
+if active > 0
+  let active_ms = 1000 * active
+  print active_ms
+else
+  echo "startup: error: the switch gates are never both driven in 120 ms"
+end
+.endc
+
+.end
