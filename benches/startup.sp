@@ -7,11 +7,12 @@ Hosvane start-up from an empty output
 .param rstrap=10k
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
 .include ../build/xschem/hv_pair.spice
 .include ../build/xschem/hv_nsw.spice
 .include ../build/xschem/hv_cmp.spice
 .include ../spice/hv_core.spice
+.include ../spice/hosvane.spice
+.model hv_trimseq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/hv_trimseq.vvp"] delay=20n
 
 * ------------------------------------------------------------------------------
 * Transducer: IP sine with CP and RP, floating between VP and VN
@@ -29,32 +30,32 @@ Iload  vout 0   {iload}
 Vddc   vout vddc 0
 
 * ------------------------------------------------------------------------------
-* Trim straps at code 10000 and TM low, driven from VOUT through a resistance
+* Straps at code 10000 from VOUT through 10 kOhm, tester absent
 * ------------------------------------------------------------------------------
 Ehigh  strap_hi 0 vout 0 1
-Rt14   strap_hi t1_4 {rstrap}
-Rt13   0        t1_3 {rstrap}
-Rt12   0        t1_2 {rstrap}
-Rt11   0        t1_1 {rstrap}
-Rt10   0        t1_0 {rstrap}
-Rt24   strap_hi t2_4 {rstrap}
-Rt23   0        t2_3 {rstrap}
-Rt22   0        t2_2 {rstrap}
-Rt21   0        t2_1 {rstrap}
-Rt20   0        t2_0 {rstrap}
-Rtm    0        tm   {rstrap}
-Cdec1  dec1 0 5f
-Cdec2  dec2 0 5f
+Rs14   strap_hi s1_4 {rstrap}
+Rs13   0        s1_3 {rstrap}
+Rs12   0        s1_2 {rstrap}
+Rs11   0        s1_1 {rstrap}
+Rs10   0        s1_0 {rstrap}
+Rs24   strap_hi s2_4 {rstrap}
+Rs23   0        s2_3 {rstrap}
+Rs22   0        s2_2 {rstrap}
+Rs21   0        s2_1 {rstrap}
+Rs20   0        s2_0 {rstrap}
+Rclk   clk   0 100k
+Rrst   rst_n 0 100k
+Rtrim  trim  0 100k
 
-Xdut   vp vn vout vddc 0 t1_4 t1_3 t1_2 t1_1 t1_0 t2_4 t2_3 t2_2 t2_1 t2_0 tm dec1 dec2
-+ hv_core
+Xdut   vp vn vout vddc 0 clk rst_n trim s1_4 s1_3 s1_2 s1_1 s1_0 s2_4 s2_3 s2_2 s2_1 s2_0
++      c1_4 c1_3 c1_2 c1_1 c1_0 c2_4 c2_3 c2_2 c2_1 c2_0 done hosvane
 
 .ic v(vout)=0
 .option method=gear reltol=1e-4 abstol=1e-12 vntol=1u
 
 .control
 set num_threads=1
-save vout xdut.gn1 xdut.gn2
+save vout xdut.xcore.gn1 xdut.xcore.gn2
 tran 5u 120m 0 10u uic
 
 * ------------------------------------------------------------------------------
@@ -76,8 +77,8 @@ end
 * ------------------------------------------------------------------------------
 * A gate counts once it is 50 mV clear of VOUT / 2, so a floating gate near
 * an empty output does not count as driven.
-let drive1 = v(xdut.gn1) - 0.5 * v(vout) - 0.05
-let drive2 = v(xdut.gn2) - 0.5 * v(vout) - 0.05
+let drive1 = v(xdut.xcore.gn1) - 0.5 * v(vout) - 0.05
+let drive2 = v(xdut.xcore.gn2) - 0.5 * v(vout) - 0.05
 let active = -1
 let cycle = 0
 while cycle < 24
