@@ -3,6 +3,7 @@
 # harvest.py  Trim, then harvest from the transducer model
 # ==============================================================================
 
+import math
 import sys
 from pathlib import Path
 
@@ -16,15 +17,25 @@ ILOAD_DEFAULT = 20e-6       # load (A)
 COUT          = 1e-6        # output capacitor (F)
 FREQUENCY     = 200.0       # transducer (Hz)
 
+CP            = 100e-9      # transducer capacitance (F)
+ICMP_GUESS    = 1e-6        # comparators, for the start level only (A)
+
 T_RELEASE     = 0.5e-3      # tester relay opens
 T_STOP        = 70e-3
 WINDOW        = (10, 14)    # whole cycles measured, after 50 ms of settling
 MAX_STEP      = 5e-6
+SETTLED       = 0.05        # largest change of stored energy, share of the load's
 
 
 # ------------------------------------------------------------------------------
 # Circuit around the IP
 # ------------------------------------------------------------------------------
+
+def start_level(ip_peak, iload):
+    """Steady VOUT from the charge balance, so that 50 ms settle the output."""
+    level = (2 * ip_peak / math.pi - iload - ICMP_GUESS) / (4 * CP * FREQUENCY)
+    return min(max(level, 0.5), 1.2)
+
 
 def bench(ip_peak, iload):
     return f"""
@@ -33,15 +44,15 @@ def bench(ip_peak, iload):
 * ------------------------------------------------------------------------------
 
 Iip     vn vp_t sin(0 {ip_peak:.6g} {FREQUENCY:g})
-Cp      vp_t vn 100n
+Cp      vp_t vn {CP:g}
 Rp      vp_t vn 100Meg
 Vin     vp_t vp 0
 
 Cout    vout 0 {COUT:g}
 Iload   vout 0 {iload:.6g}
 
-* Tester relay still closed on the trim level, released at the start
-Vforce  force 0 {session.VTRIM:g}
+* Tester relay, precharging the output and released at the start
+Vforce  force 0 {start_level(ip_peak, iload):.4g}
 Srelay  force vout relay_coil 0 hv_relay
 Vcoil   relay_coil 0 pwl(0 1 {T_RELEASE:g} 1 {T_RELEASE + 1e-6:g} 0)
 .model  hv_relay sw vt=0.5 vh=0.1 ron=20 roff=1e10
@@ -80,6 +91,13 @@ def main():
 
     data = measure_harvest.load_waveform(env.run_dir / "harvest.txt")
     figures = measure_harvest.measure(data, iload, *WINDOW, COUT, FREQUENCY)
+
+    # Efficiency holds only in steady state
+    load_nj = 1e9 * iload * figures["vout_v"] * (WINDOW[1] - WINDOW[0]) / FREQUENCY
+    if abs(figures["de_out_nj"]) > SETTLED * load_nj:
+        raise session.SimulationError(
+            f"the output is still settling: its stored energy changed by {figures['de_out_nj']:.3g} nJ "
+            f"in the window, over {100 * SETTLED:g} % of the load's {load_nj:.3g} nJ")
 
     for name in ("code1", "code2"):
         print(f"{name} = {trimmed[name]}")
