@@ -60,7 +60,6 @@ startup-core: $(NETLISTS)
 	cd $(BRIDGE_RUN)/startup_$(CORNER) && ngspice -b startup.sp > startup.log 2>&1
 	@grep -h "^[a-z0-9_]* = \|error" $(BRIDGE_RUN)/startup_$(CORNER)/startup.log
 
-# Measurement script tests
-test: test-harvest-script
+# Measurement script tests alone
 test-harvest-script:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_measure_harvest.py
