@@ -22,17 +22,24 @@ The bridge, the comparators and the sequencer are arranged as follows.
 
 ## 2. Results
 
-The table lists each row of the specification at its corners. Every figure says whether it comes from the schematic, the extracted layout or the model.
+The figures below come from `signoff run signoff/hosvane.toml` on the schematic of the leaf cells (hv_pair, hv_nsw, hv_cmp) with the SPICE core and top above them, simulated with junction areas and estimated wire loads. No layout is drawn yet, so no figure comes from an extracted layout, and the model is not written yet. Rows with samples give the worst of their fixed-seed mismatch samples, each trimmed by the sequencer at 27 C and 0.9 V.
 
-| Row | Limit | tt | ss_cold | ff_hot | Source |
+| Row | Limit | tt | ss_cold | ff_hot | Samples |
 |---|---|---|---|---|---|
-| Power efficiency, IP = 150 uA, ILoad = 20 uA | ≥ 75 % | not yet run | not yet run | not yet run | |
-| Voltage efficiency | ≥ 90 % | not yet run | not yet run | not yet run | |
-| Offset after trim, held over supply and temperature | ≤ 3 mV | not yet run | not yet run | not yet run | |
-| Start-up to 0.8 V, ILoad = 2 uA | ≤ 100 ms | not yet run | not yet run | not yet run | |
-| Comparator current, both | ≤ 2 uA | not yet run | | | |
-| Model against transistors | ≤ 3 pts | not yet run | not yet run | not yet run | |
-| Stretch: power efficiency, IP = 110 uA, ILoad = 5 uA | ≥ 75 % | not yet run | not yet run | not yet run | |
+| Power efficiency, IP = 150 uA, ILoad = 20 uA | ≥ 75 % | 96.2 % | 95.3 % | 90.5 % | 5 |
+| Voltage efficiency | ≥ 90 % | 97.9 % | 95.6 % | 98.0 % | 5 |
+| Mean VOUT (function) | ≥ 0.6 V | 0.919 V | 0.805 V | 1.023 V | 5 |
+| Mean VOUT at typical, nominal devices (function_tt) | ≥ 0.8 V | 0.920 V | | | nominal |
+| Extra gate edges (stability) | 0 | 0 | 0 | 0 | 5 |
+| Comparator current, both | ≤ 2 uA | 0.49 uA | | | 5 |
+| Offset after trim, held over 0.6 to 1.2 V and 0 to 70 C | ≤ 3 mV | 2.36 mV | 2.47 mV | 2.58 mV | 10 |
+| Untrimmed offset sigma at mid code, comparator 1 and 2 | printed | 1.00 and 1.32 mV | | | 10 |
+| Start-up to 0.8 V, ILoad = 2 uA | ≤ 100 ms | 17.2 ms | 26.8 ms | 14.2 ms | nominal |
+| Comparators driving both gates from VOUT = 0 | ≤ 100 ms | 3.5 ms | 3.9 ms | 3.4 ms | nominal |
+| Model against transistors | ≤ 3 pts | not built | not built | not built | |
+| Stretch: power efficiency, IP = 110 uA, ILoad = 5 uA | ≥ 75 % | 92.7 % | 94.8 % | 79.1 % | nominal |
+
+The forced supply draws 0.73 to 1.04 uA during the trim search over all corners and samples. The sequencer's bench, reset test and flow, the model, the drawn core and the planted faults are not built yet and stand in signoff/pending, which CI prints.
 
 ## 3. Tools
 

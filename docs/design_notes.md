@@ -28,4 +28,28 @@ Each design failure met while building the rectifier is kept here with its cause
 
 ## 3. Comparator
 
-## 4. Attempts at missed limits
+| Failure | Cause | Fix |
+|---|---|---|
+| The trim step was a third smaller than planned | a common-gate pair driven at its sources has a gain of 1/Ut, so the step is Ut times the relative width, not n Ut | the base of each pair device went from 60 to 40 units |
+| A 1 kOhm sense source in cmp_held.sp moved the harvest threshold 0.23 mV early against test mode, cancelling most of the harvest shift | the source resistance and the sense branch current drop a voltage that test mode does not see | the block benches drive the sense pin through 100 Ohm, about a switch's on-resistance |
+| With output devices at L = 0.5 um against a pair and mirror at L = 2 um, the trip point moved near VDDC and the gate never fell at ff_hot | the output copies did not match the mirror | output devices copy the mirror's length |
+| The held offset reached 5.8 mV at ff, 70 C (cmp_held.sp) | the mirror sat below 4 Ut of drain voltage and the sink was a plain bias mirror | the sink is referenced to a saturated PMOS copy of the mirror (MPK, MNK), which leaves about -1 mV of drift there |
+| A 4-finger device did not track a 1-finger device at ss and ff | the kit model's corner shift depends on the total width | replica stages are repeated identical instances |
+| The MSB step was 0.55 mV where the others were 0.47 mV | narrow-width effects of one wide finger | one unit a finger |
+| The gate fell in 96 to 128 us at 0.45 V, ss, 0 C (cmp_gatefall.sp) | the mirrored sink alone was too weak there, and coupling from GATE disturbed it | a small low-threshold pull-down (MNX) gated by the sense drain, which cannot conduct while the switch must be on, and L = 1 um for pair and mirror |
+| `pfet_01v8_lvt` was rejected at L = 0.25 um | the kit has no model below L = 0.35 um for that device | L of 0.35 um or more |
+
+## 4. Budgets and limits
+
+Every binding row of the specification is met on the schematic in the run of `signoff run signoff/hosvane.toml` that the README quotes, so no attempt at a missed limit is recorded yet. The following budgets of the architecture are missed, and none of them is a limit of the specification.
+
+| Budget | Figure | Run |
+|---|---|---|
+| Switch on-resistance at least 80 Ohm at ff_hot | 42.5 Ohm with a 1.2 V gate, 58 Ohm at the 1.03 V it harvests at | bridge_ron.sp, ff, 70 C, nominal passives |
+| Switch on-resistance at most 150 Ohm at ss_cold | 247 Ohm at the 0.81 V it harvests at | bridge_ron.sp, ss, 0 C |
+| Switch drop at most 20 mV at ss_cold | 26 mV at 0.81 V | bridge_ron.sp, ss, 0 C |
+| Held offset at most 2 mV at tt | 2.36 mV, worst of 10 samples | offset bench under signoff, tt |
+| Untrimmed sigma at most 1.2 mV | 1.00 mV (comparator 1), 1.32 mV (comparator 2), 10 samples | offset bench under signoff, tt |
+| Trim step sigma at most half an LSB | 0.45 and 0.55 LSB in two sets of 10 samples | cmp_offset_mm.sp, tt |
+
+With nfet_01v8 the switch's on-resistance changes by 0.44 times from tt to ff_hot and rises steeply at ss_cold, so the three on-resistance budgets cannot all hold with one width. The width was set for 90 to 100 Ohm at tt. A held offset of +3 mV at ff_hot with this width still gave 86.8 % efficiency in a development run of harvest_core.sp.
