@@ -49,7 +49,7 @@ The project needs the following tools on the path. signoff is the sign-off tool,
 |---|---|
 | ngspice 45 with XSPICE and d_cosim | every simulation |
 | Icarus Verilog | the sequencer, inside ngspice |
-| Yosys with read_slang | synthesis check of the sequencer |
+| Yosys with read_slang | synthesis check of the sequencer (`make rtl`), which fails on a latch |
 | xschem | leaf netlists |
 | SKY130 PDK at $PDK_ROOT | models and standard cells |
 | signoff | sign-off |
