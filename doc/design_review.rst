@@ -35,8 +35,8 @@ The table lists every finding with its current status.
      - A switch of 100 to 200 um has 7 to 18 Ohm, so a held offset of a few
        millivolts never lets it turn off and VOUT collapses.
      - blocking
-     - The switch is sized from the offset. Simulation gave 164 to 178 Ohm for
-       20 um, so it is 34 um (97 Ohm at tt, 42.5 Ohm at ff with a 1.2 V gate,
+     - The switch is sized from the offset. bridge_ron.sp gave 164 to 178 Ohm
+       for 20 um, so it is 34 um (97 Ohm at tt, 42.5 Ohm at ff with a 1.2 V gate,
        247 Ohm at ss, 0 C with the 0.81 V that it harvests at). The search ends
        on the early side, and a harvest-only segment moves the held threshold
        late (DR10).

@@ -52,4 +52,4 @@ Every binding row of the specification is met on the schematic in the run of `si
 | Untrimmed sigma at most 1.2 mV | 1.00 mV (comparator 1), 1.32 mV (comparator 2), 10 samples | offset bench under signoff, tt |
 | Trim step sigma at most half an LSB | 0.45 and 0.55 LSB in two sets of 10 samples | cmp_offset_mm.sp, tt |
 
-With nfet_01v8 the switch's on-resistance changes by 0.44 times from tt to ff_hot and rises steeply at ss_cold, so the three on-resistance budgets cannot all hold with one width. The width was set for 90 to 100 Ohm at tt. A held offset of +3 mV at ff_hot with this width still gave 86.8 % efficiency in a development run of harvest_core.sp.
+With nfet_01v8 the switch's on-resistance changes by 0.44 times from tt to ff_hot and rises steeply at ss_cold, so the three on-resistance budgets cannot all hold with one width. The width was set for 90 to 100 Ohm at tt. A held offset of +3 mV at ff_hot with this width still gave 86.8 % efficiency in a development run, a scratch copy of harvest_core.sp with a 3 mV source in series with REF and an earlier version of the comparator, which is not kept.
