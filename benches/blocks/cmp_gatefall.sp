@@ -5,6 +5,7 @@
 * Corner from run_cmp.sh: kit section, cells, temperature, supply, seed
 .include cmp_corner.inc
 .include ../../build/xschem/hv_cmp.spice
+.include ../../build/xschem/hv_nsw.spice
 .param vstart=0.45
 
 vddc vddc 0 {vstart}
@@ -17,7 +18,7 @@ vsense_b sense_b_src 0 pwl(0 -0.3 3m -0.3 3.001m 0.3 4m 0.3)
 .subckt gate_case vddc vbuf sense_src gate
 rsense sense_src sense 10k
 xcmp vddc 0 sense 0 gate dec 0 vddc 0 0 0 0 hv_cmp
-xswitch 0 gate 0 0 sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=1.595 as=2.9 pd=11.16 ps=20.58 nrd=0.0145 nrs=0.0145
+xswitch 0 gate 0 0 hv_nsw
 cwire gate 0 15f
 xbuf dec 0 0 vbuf vbuf dec_out sky130_fd_sc_hd__buf_2
 .ends

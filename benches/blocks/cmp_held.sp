@@ -5,6 +5,7 @@
 * Corner from run_cmp.sh: kit section, cells, temperature, supply, seed
 .include cmp_corner.inc
 .include ../../build/xschem/hv_cmp.spice
+.include ../../build/xschem/hv_nsw.spice
 
 * Triangle of 3 mV/ms for the threshold
 vsense sense_src 0 pwl(0 -6m 0.5m -6m 4.5m 6m 8.5m -6m)
@@ -33,8 +34,8 @@ rt0 t0_src t0 1k
 
 xcmp vddc 0 sense 0 gate dec tm t4 t3 t2 t1 t0 hv_cmp
 
-* Switch gate and its wiring, decision buffer
-xswitch 0 gate 0 0 sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=1.595 as=2.9 pd=11.16 ps=20.58 nrd=0.0145 nrs=0.0145
+* Next stage: switch hv_nsw and its gate wiring, decision buffer
+xswitch 0 gate 0 0 hv_nsw
 cwire gate 0 15f
 vbuf vbuf 0 0.9
 xbuf dec 0 0 vbuf vbuf dec_out sky130_fd_sc_hd__buf_2

@@ -5,6 +5,7 @@
 * Corner from run_cmp.sh: kit section, cells, temperature, supply, seed
 .include cmp_corner.inc
 .include ../../build/xschem/hv_cmp.spice
+.include ../../build/xschem/hv_nsw.spice
 
 * Triangle of 3 mV/ms for the threshold, shared by all samples
 vsense sense_src 0 pwl(0 -6m 0.5m -6m 4.5m 6m 8.5m -6m)
@@ -29,7 +30,7 @@ rt1 t1_src t1 1k
 rt0 t0_src t0 1k
 rsense sense_src sense 100
 xcmp vddc 0 sense 0 gate dec tm t4 t3 t2 t1 t0 hv_cmp
-xswitch 0 gate 0 0 sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=1.595 as=2.9 pd=11.16 ps=20.58 nrd=0.0145 nrs=0.0145
+xswitch 0 gate 0 0 hv_nsw
 cwire gate 0 15f
 cdec dec 0 5f
 .ends

@@ -5,6 +5,7 @@
 * Corner from run_cmp.sh: kit section, cells, temperature, supply, seed
 .include cmp_corner.inc
 .include ../../build/xschem/hv_cmp.spice
+.include ../../build/xschem/hv_nsw.spice
 
 * Triangle of 20 mV/ms, shared by all samples
 vsense sense_src 0 pwl(0 -10m 0.2m -10m 1.2m 10m 2.2m -10m)
@@ -31,7 +32,7 @@ rt0 t0_src t0 1k
 .subckt sample vddc sense_src t4 t3 t2 t1 t0 gate
 rsense sense_src sense 100
 xcmp vddc 0 sense 0 gate dec 0 t4 t3 t2 t1 t0 hv_cmp
-xswitch 0 gate 0 0 sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=1.595 as=2.9 pd=11.16 ps=20.58 nrd=0.0145 nrs=0.0145
+xswitch 0 gate 0 0 hv_nsw
 cwire gate 0 15f
 cdec dec 0 5f
 .ends

@@ -5,6 +5,7 @@
 * Corner from run_cmp.sh: kit section, cells, temperature, supply, seed
 .include cmp_corner.inc
 .include ../../build/xschem/hv_cmp.spice
+.include ../../build/xschem/hv_nsw.spice
 
 * Code walk, 20 us per code (two tester clocks): up, down, then full-scale jumps
 vcode code 0 pwl(0 0 20.000u 0 20.010u 1 40.000u 1 40.010u 2 60.000u 2 60.010u 3 80.000u 3 
@@ -47,8 +48,8 @@ rsense sense_src sense 100
 
 xcmp vddc 0 sense 0 gate dec tm t4 t3 t2 t1 t0 hv_cmp
 
-* Switch gate and its wiring, decision buffer
-xswitch 0 gate 0 0 sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=1.595 as=2.9 pd=11.16 ps=20.58 nrd=0.0145 nrs=0.0145
+* Next stage: switch hv_nsw and its gate wiring, decision buffer
+xswitch 0 gate 0 0 hv_nsw
 cwire gate 0 15f
 vbuf vbuf 0 {vdd}
 xbuf dec 0 0 vbuf vbuf dec_out sky130_fd_sc_hd__buf_2

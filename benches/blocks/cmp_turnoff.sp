@@ -5,6 +5,7 @@
 * Corner from run_cmp.sh: kit section, cells, temperature, supply, seed
 .include cmp_corner.inc
 .include ../../build/xschem/hv_cmp.spice
+.include ../../build/xschem/hv_nsw.spice
 
 * Threshold from a 1 mV/ms triangle, then the 5 mV/ms turn-off ramp
 vsense sense_src 0 pwl(0 -6m 1m -6m 13m 6m 25m -6m 26m -10m 28m -10m 32m 10m 33m 10m)
@@ -14,8 +15,8 @@ vddc vddc 0 {vdd}
 vtm tm 0 0
 xcmp vddc 0 sense 0 gate dec tm vddc 0 0 0 0 hv_cmp
 
-* Switch gate and its wiring
-xswitch 0 gate 0 0 sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=1.595 as=2.9 pd=11.16 ps=20.58 nrd=0.0145 nrs=0.0145
+* Next stage: switch hv_nsw and its gate wiring
+xswitch 0 gate 0 0 hv_nsw
 cwire gate 0 15f
 vbuf vbuf 0 {vdd}
 xbuf dec 0 0 vbuf vbuf dec_out sky130_fd_sc_hd__buf_2

@@ -21,7 +21,9 @@ corner=$2
 seed=${3:-1}
 deck=$here/cmp_$bench.sp
 [ -f "$deck" ] || { echo "no deck $deck" >&2; exit 2; }
-[ -f "$root/build/xschem/hv_cmp.spice" ] || { echo "netlist build/xschem/hv_cmp.spice missing" >&2; exit 2; }
+for leaf in hv_cmp hv_nsw; do
+    [ -f "$root/build/xschem/$leaf.spice" ] || { echo "netlist build/xschem/$leaf.spice missing" >&2; exit 2; }
+done
 
 # Corner table
 #              process  temp  vdd   passives
