@@ -144,7 +144,9 @@ def measure(data, iload, start_cycle, end_cycle, cout, frequency=200.0):
     mid_power = 0.5 * (fine_power[1:] + fine_power[:-1])
     returning = mid_power < 0.0
     current = np.abs(fine_values[:, I_IN])
-    q_reverse = float(np.sum((0.5 * (current[1:] + current[:-1]) * np.diff(fine_time))[returning]))
+    charge = 0.5 * (current[1:] + current[:-1]) * np.diff(fine_time)
+    q_forward = float(np.sum(charge[mid_power > 0.0]))
+    q_reverse = float(np.sum(charge[returning]))
 
     vout_mean = trapezoid(time, window[:, VOUT]) / span
     icmp_mean = trapezoid(time, window[:, I_VDDC]) / span
@@ -163,7 +165,12 @@ def measure(data, iload, start_cycle, end_cycle, cout, frequency=200.0):
     if peak <= 0.0:
         raise WaveformError("VP - VN is zero over the window")
 
+    # Charge balance at VOUT. Whatever the bridge delivers and the load, the
+    # comparators and the output capacitor do not take is drawn elsewhere
+    # from VOUT (logic buffers, leakage).
     v_first, v_last = window[0, VOUT], window[-1, VOUT]
+    q_stored = cout * (v_last - v_first)
+    q_leak = q_forward - q_reverse - iload * span - icmp_mean * span - q_stored
     return {
         "eta_pct": 100.0 * iload * vout_mean / forward,
         "veff_pct": 100.0 * vout_mean / peak,
@@ -172,6 +179,7 @@ def measure(data, iload, start_cycle, end_cycle, cout, frequency=200.0):
         "extra_edges": extra,
         "qrev_nc": 1e9 * q_reverse / cycles,
         "de_out_nj": 1e9 * 0.5 * cout * (v_last ** 2 - v_first ** 2),
+        "leak_ua": 1e6 * q_leak / span,
     }
 
 

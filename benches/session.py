@@ -50,6 +50,25 @@ TRIM_RAMP     = 50e-6
 # clock by tens of nanoseconds, not by the XSPICE default of 1 ns.
 COSIM_DELAY = 20e-9
 
+# ------------------------------------------------------------------------------
+# Field reset and logic levels
+# ------------------------------------------------------------------------------
+
+# Silicon resets on the level of RST_N, Icarus only on its falling edge. In
+# the field the pin therefore starts at the logic level and a reset driver
+# pulls it low once the logic runs, so that every flop takes its reset value.
+# A 100 kOhm pull-down gave an edge slow enough for its crossing to land on a
+# rejected time step, and d_cosim then stopped on a time reversal.
+T_FIELD_RESET = 5e-6
+T_LOGIC_CHECK = 10e-6
+
+# Output bridge levels: low, high and unknown (hv_logic_out in hosvane.spice)
+LOGIC_HIGH    = 0.9
+LOGIC_BAND    = (0.1 * LOGIC_HIGH, 0.9 * LOGIC_HIGH)
+LOGIC_OUTPUTS = tuple(
+    [f"l_t{number}_{bit}" for number in (1, 2) for bit in range(4, -1, -1)] + ["l_tm"]
+    + [f"l_code{number}_{bit}" for number in (1, 2) for bit in range(4, -1, -1)] + ["l_done"])
+
 
 @dataclass
 class Env:
@@ -208,13 +227,44 @@ Rp      vp vn 100Meg
 
 
 def field():
-    """Tester absent: CLK, RST_N and TRIM held low through 100 kOhm."""
-    return """
+    """Tester absent: CLK and TRIM held low, RST_N pulled low after start."""
+    return f"""
 * Tester absent
 Rclk    clk 0 100k
-Rrst    rst_n 0 100k
 Rtrim   trim 0 100k
+
+* Reset driver: RST_N from the logic level to low, 100 ns edge through
+* 1 kOhm into 1 pF of pin, as the tester's pins
+Vrst    rst_drive 0 pwl(0 {LOGIC_HIGH:g} {T_FIELD_RESET:g} {LOGIC_HIGH:g} {T_FIELD_RESET + 100e-9:g} 0)
+Rrst    rst_drive rst_n 1k
+Crst    rst_n 0 1p
 """
+
+
+def logic_check(instance="xdut", after=T_LOGIC_CHECK):
+    """Control lines that print an error for a logic output at the unknown level.
+
+    A flop that was never reset leaves its output bridge at out_undef, which
+    the kit buffers then pass on at mid-supply. Each output must stay inside
+    the low or the high band from the given time on.
+    """
+    nodes = " ".join(f"{instance}.{name}" for name in LOGIC_OUTPUTS)
+    low, high = LOGIC_BAND
+    return f"""
+* Logic outputs at a defined level
+let early = time lt {after:g}
+foreach node {nodes}
+  let lowest = vecmin(v($node) + 10 * early)
+  let highest = vecmax(v($node) - 10 * early)
+  if (lowest gt {low:g} & lowest lt {high:g}) | (highest gt {low:g} & highest lt {high:g})
+    echo Error: logic output $node sits at the unknown level
+  end
+end
+"""
+
+
+def logic_save(instance="xdut"):
+    return "save " + " ".join(f"v({instance}.{name})" for name in LOGIC_OUTPUTS)
 
 
 def trim_control():
@@ -374,6 +424,11 @@ def trim(env):
     vref = values["vout_level"] / 2
     if values["done_level"] < vref:
         raise SimulationError("trim: DONE did not rise")
+    for number in (1, 2):
+        for bit in range(5):
+            level = values[f"code{number}_bit{bit}"] / values["vout_level"]
+            if 0.1 < level < 0.9:
+                raise SimulationError(f"trim: CODE{number}[{bit}] sits at {level:.2f} of VOUT")
     clocks = (values["search_end"] - values["search_start"]) / T_CLOCK
     if not SEARCH_CLOCKS <= clocks <= SEARCH_CLOCKS + 2:
         raise SimulationError(f"trim: search took {clocks:.1f} clocks")
@@ -402,13 +457,20 @@ def measure(env, trimmed, name, bench, analysis, expect=(), may_fail=(), temp=No
     bench holds the caller's circuit around the IP (transducer, output
     capacitor, load) and analysis its .control lines, with one analysis only,
     because the sequencer dies after the first. The run must show the same
-    mismatch draws as the trim, else it raises.
+    mismatch draws as the trim, else it raises. RST_N falls at
+    T_FIELD_RESET, and a logic output left at the unknown level raises too.
     """
     temp = env.temp if temp is None else temp
     defaults = {"strap1": trimmed["code1"], "strap2": trimmed["code2"]}
+
+    # An analysis that limits its vectors with save also keeps the logic's
+    analysis = analysis.strip()
+    if re.search(r"^\s*save\b", analysis, re.M):
+        analysis = logic_save() + "\n" + analysis
+
     deck = (deck_head(env, f"Hosvane {name}", defaults) + dut() + straps() + field()
             + bench + "\n.control\nset num_threads=1\n" + f"option temp={temp:g}\n"
-            + analysis.strip() + "\nshow m : delvto\n.endc\n.end\n")
+            + analysis + "\n" + logic_check().strip() + "\nshow m : delvto\n.endc\n.end\n")
     values = run(env, name, deck, expect, may_fail)
     log = (env.run_dir / f"{name}.log").read_text(errors="replace")
     if temperatures(log) != [temp]:

@@ -44,8 +44,13 @@ Rs22   0        s2_2 {rstrap}
 Rs21   0        s2_1 {rstrap}
 Rs20   0        s2_0 {rstrap}
 Rclk   clk   0 100k
-Rrst   rst_n 0 100k
 Rtrim  trim  0 100k
+
+* Reset driver: Icarus resets only on a falling edge, so RST_N starts at the
+* logic level and is driven low at 5 us, 100 ns edge through 1 kOhm into 1 pF
+Vrst   rst_drive 0 pwl(0 0.9 5u 0.9 5.1u 0)
+Rrst   rst_drive rst_n 1k
+Crst   rst_n 0 1p
 
 Xdut   vp vn vout vddc 0 clk rst_n trim s1_4 s1_3 s1_2 s1_1 s1_0 s2_4 s2_3 s2_2 s2_1 s2_0
 +      c1_4 c1_3 c1_2 c1_1 c1_0 c2_4 c2_3 c2_2 c2_1 c2_0 done hosvane
@@ -56,7 +61,25 @@ Xdut   vp vn vout vddc 0 clk rst_n trim s1_4 s1_3 s1_2 s1_1 s1_0 s2_4 s2_3 s2_2 
 .control
 set num_threads=1
 save vout xdut.xcore.gn1 xdut.xcore.gn2
+save xdut.l_t1_4 xdut.l_t1_3 xdut.l_t1_2 xdut.l_t1_1 xdut.l_t1_0
++ xdut.l_t2_4 xdut.l_t2_3 xdut.l_t2_2 xdut.l_t2_1 xdut.l_t2_0 xdut.l_tm
++ xdut.l_code1_4 xdut.l_code1_3 xdut.l_code1_2 xdut.l_code1_1 xdut.l_code1_0
++ xdut.l_code2_4 xdut.l_code2_3 xdut.l_code2_2 xdut.l_code2_1 xdut.l_code2_0 xdut.l_done
 tran 5u 120m 0 10u uic
+
+* ------------------------------------------------------------------------------
+* Logic outputs at a defined level
+* ------------------------------------------------------------------------------
+* An output bridge left at its unknown level (0.45 V) makes the kit buffers
+* conduct, so every output must stay in the low or high tenth from 10 us on.
+let early = time lt 10u
+foreach node xdut.l_t1_4 xdut.l_t1_3 xdut.l_t1_2 xdut.l_t1_1 xdut.l_t1_0 xdut.l_t2_4 xdut.l_t2_3 xdut.l_t2_2 xdut.l_t2_1 xdut.l_t2_0 xdut.l_tm xdut.l_code1_4 xdut.l_code1_3 xdut.l_code1_2 xdut.l_code1_1 xdut.l_code1_0 xdut.l_code2_4 xdut.l_code2_3 xdut.l_code2_2 xdut.l_code2_1 xdut.l_code2_0 xdut.l_done
+  let lowest = vecmin(v($node) + 10 * early)
+  let highest = vecmax(v($node) - 10 * early)
+  if (lowest gt 0.09 & lowest lt 0.81) | (highest gt 0.09 & highest lt 0.81)
+    echo Error: logic output $node sits at the unknown level
+  end
+end
 
 * ------------------------------------------------------------------------------
 * Time to 0.8 V

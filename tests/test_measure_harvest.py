@@ -161,6 +161,44 @@ def test_forward_and_reverse_swapped(capsys):
     assert figures["qrev_nc"] == pytest.approx(1e9 * q_ahead, rel=1e-3)
 
 
+def test_leak_from_charge_balance(capsys):
+    # In-phase sine sized so that the bridge delivers exactly load, comparators
+    # and a 0.8 uA leak at a constant VOUT
+    leak = 0.8e-6
+    ipeak = 0.5 * math.pi * (ILOAD + ICMP + leak)
+    time = uneven_time()
+    current = ipeak * np.sin(OMEGA * time)
+    figures = run_main(write_case("leak", time, base_signals(time, current=current)), capsys)
+    assert figures["leak_ua"] == pytest.approx(0.8, abs=2e-3)
+
+
+def test_leak_counts_reverse_and_stored_charge(capsys):
+    # Reverse current returns charge near the ends of each half, and a 2 V/s
+    # ramp stores C * 2 V/s = 2 uA in the output capacitor. The net charge is
+    # that of the plain sine, 2 I / pi per second.
+    i0, *_ = reverse_case()
+    slope = 2.0
+    time = uneven_time()
+    current = IPEAK * np.sin(OMEGA * time) - i0
+    vout = 0.8 + slope * time
+    signals = base_signals(time, current=current, vout=vout)
+    figures = run_main(write_case("leak_reverse_ramp", time, signals), capsys)
+    expected = 2.0 * IPEAK / math.pi - ILOAD - ICMP - COUT * slope
+    assert 1e6 * expected == pytest.approx(2.265, abs=1e-3)
+    assert figures["leak_ua"] == pytest.approx(1e6 * expected, abs=5e-3)
+
+
+def test_leak_negative_when_bridge_falls_short(capsys):
+    # Half the current of the known sine: 12.7 uA against 21.2 uA of load and
+    # comparators at a constant VOUT, which the balance shows as a negative leak
+    time = uneven_time()
+    current = 0.5 * IPEAK * np.sin(OMEGA * time)
+    figures = run_main(write_case("leak_short", time, base_signals(time, current=current)), capsys)
+    expected = IPEAK / math.pi - ILOAD - ICMP
+    assert figures["leak_ua"] == pytest.approx(1e6 * expected, abs=5e-3)
+    assert figures["leak_ua"] < -8.0
+
+
 @pytest.mark.parametrize("offset", [0.05, -0.05])
 def test_peak_taken_from_larger_side(capsys, offset):
     time = uneven_time()
@@ -288,6 +326,17 @@ def test_nan_fails():
     path = CASES / "harvest_nan.txt"
     path.write_text("".join(lines))
     assert "NaN" in run_failing(path)
+
+
+def test_garbled_comparator_current_fails():
+    lines = good_lines()
+    middle = len(lines) // 2
+    fields = lines[middle].split()
+    fields[measure_harvest.I_VDDC] = fields[measure_harvest.I_VDDC].replace(".", ",")
+    lines[middle] = " ".join(fields) + "\n"
+    path = CASES / "harvest_garbled_ivddc.txt"
+    path.write_text("".join(lines))
+    assert "not a number" in run_failing(path)
 
 
 def test_wrong_column_count_fails():

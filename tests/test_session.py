@@ -54,6 +54,11 @@ def test_error_lines_fail(line):
         session.check_log(CLEAN_LOG + line + "\n")
 
 
+def test_unknown_logic_level_fails():
+    with pytest.raises(session.SimulationError, match="unknown level"):
+        session.check_log(CLEAN_LOG + "Error: logic output xdut.l_done sits at the unknown level\n")
+
+
 def test_failed_measure_fails_unless_allowed():
     log = CLEAN_LOG + (" meas tran search_end when v(done)=0.45 rise=1 failed!\n"
                        "Error: measure  search_end  when(WHEN) : out of interval\n")
@@ -111,6 +116,29 @@ def test_straps_tie_each_bit_of_the_code(code):
         assert sorted(gains) == [0, 1, 2, 3, 4]
         assert sum(gain << bit for bit, gain in gains.items()) == code
         assert set(gains.values()) <= {0, 1}
+
+
+# ------------------------------------------------------------------------------
+# Field reset and logic check
+# ------------------------------------------------------------------------------
+
+def test_field_reset_falls_after_start():
+    text = session.field()
+    line = next(line for line in text.splitlines() if line.startswith("Vrst"))
+    levels = [float(value) for value in re.search(r"pwl\((.*)\)", line).group(1).split()]
+    times, values = levels[0::2], levels[1::2]
+    assert values[0] == pytest.approx(session.LOGIC_HIGH) and values[-1] == 0.0
+    assert times[-2] > 0.0 and times[-1] > times[-2]
+    assert not re.search(r"^Rrst\s+rst_n\s+0\b", text, re.M)
+
+
+def test_logic_check_covers_every_output():
+    text = session.logic_check()
+    nodes = re.search(r"^foreach node (.*)$", text, re.M).group(1).split()
+    assert len(nodes) == 22 == len(set(nodes))
+    for name in ("xdut.l_tm", "xdut.l_done", "xdut.l_code1_4", "xdut.l_code2_0", "xdut.l_t2_0"):
+        assert name in nodes
+    assert "Error: logic output" in text
 
 
 # ------------------------------------------------------------------------------
