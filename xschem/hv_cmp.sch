@@ -605,15 +605,15 @@ C {lab_pin.sym} 1300 1160 0 1 {name=l132 sig_type=std_logic lab=VSS}
 T {0.5 um per unit, regular Vt for low leakage} 1220 1210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1740 1160 0 0 {name=MNSE
 L=1
-W=20
-nf=4
+W=10
+nf=2
 mult=1
-ad=2.9
-pd=21.16
-as=4.35
-ps=31.74
-nrd=0.0145
-nrs=0.0145
+ad=1.45
+pd=10.58
+as=2.9
+ps=21.16
+nrd=0.029
+nrs=0.029
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -622,18 +622,18 @@ C {lab_pin.sym} 1760 1130 0 1 {name=l133 sig_type=std_logic lab=SEG_LATE}
 C {lab_pin.sym} 1760 1190 0 1 {name=l134 sig_type=std_logic lab=SENSE_INT}
 C {lab_pin.sym} 1720 1160 0 0 {name=l135 sig_type=std_logic lab=BIAS}
 C {lab_pin.sym} 1760 1160 0 1 {name=l136 sig_type=std_logic lab=VSS}
-T {4 units, about 1.7 mV late outside TM} 1680 1210 0 0 0.2 0.2 {}
+T {2 units, about 0.85 mV late outside TM, most offset margin of 0, 2 and 4} 1680 1210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 1160 0 0 {name=MWE
 L=0.15
-W=2
+W=1
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0.145
-nrs=0.145
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29
+nrs=0.29
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
