@@ -161,160 +161,144 @@ C {lab_pin.sym} 840 -170 0 1 {name=l26 sig_type=std_logic lab=VDDC}
 C {lab_pin.sym} 800 -140 0 0 {name=l27 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 840 -140 0 1 {name=l28 sig_type=std_logic lab=VDDC}
 T {same as MPR} 760 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1280 -140 0 0 {name=RREF1
-W=0.35
+C {sky130_fd_pr/res_high_po_0p35.sym} 1280 -140 0 0 {name=RREF1
 L=300
-model=res_high_po
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1280 -170 0 1 {name=l29 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 1280 -110 0 1 {name=l30 sig_type=std_logic lab=RREF1}
 C {lab_pin.sym} 1260 -140 0 0 {name=l31 sig_type=std_logic lab=VSS}
-T {8 x 300 um, 2.4 MOhm: sets the ff_hot current} 1220 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1740 -140 0 0 {name=RREF2
-W=0.35
+T {8 x 300 um, 2.4 MOhm: sets the ff_hot current. The 0p35 cell is the name the layout extracts to} 1220 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1740 -140 0 0 {name=RREF2
 L=300
-model=res_high_po
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1740 -170 0 1 {name=l32 sig_type=std_logic lab=RREF1}
 C {lab_pin.sym} 1740 -110 0 1 {name=l33 sig_type=std_logic lab=RREF2}
 C {lab_pin.sym} 1720 -140 0 0 {name=l34 sig_type=std_logic lab=VSS}
 T {segment of RREF} 1680 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2200 -140 0 0 {name=RREF3
-W=0.35
+C {sky130_fd_pr/res_high_po_0p35.sym} 2200 -140 0 0 {name=RREF3
 L=300
-model=res_high_po
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 2200 -170 0 1 {name=l35 sig_type=std_logic lab=RREF2}
 C {lab_pin.sym} 2200 -110 0 1 {name=l36 sig_type=std_logic lab=RREF3}
 C {lab_pin.sym} 2180 -140 0 0 {name=l37 sig_type=std_logic lab=VSS}
 T {segment of RREF} 2140 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2660 -140 0 0 {name=RREF4
-W=0.35
+C {sky130_fd_pr/res_high_po_0p35.sym} 2660 -140 0 0 {name=RREF4
 L=300
-model=res_high_po
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 2660 -170 0 1 {name=l38 sig_type=std_logic lab=RREF3}
 C {lab_pin.sym} 2660 -110 0 1 {name=l39 sig_type=std_logic lab=RREF4}
 C {lab_pin.sym} 2640 -140 0 0 {name=l40 sig_type=std_logic lab=VSS}
 T {segment of RREF} 2600 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3120 -140 0 0 {name=RREF5
-W=0.35
+C {sky130_fd_pr/res_high_po_0p35.sym} 3120 -140 0 0 {name=RREF5
 L=300
-model=res_high_po
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 3120 -170 0 1 {name=l41 sig_type=std_logic lab=RREF4}
 C {lab_pin.sym} 3120 -110 0 1 {name=l42 sig_type=std_logic lab=RREF5}
 C {lab_pin.sym} 3100 -140 0 0 {name=l43 sig_type=std_logic lab=VSS}
 T {segment of RREF} 3060 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3580 -140 0 0 {name=RREF6
-W=0.35
+C {sky130_fd_pr/res_high_po_0p35.sym} 3580 -140 0 0 {name=RREF6
 L=300
-model=res_high_po
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 3580 -170 0 1 {name=l44 sig_type=std_logic lab=RREF5}
 C {lab_pin.sym} 3580 -110 0 1 {name=l45 sig_type=std_logic lab=RREF6}
 C {lab_pin.sym} 3560 -140 0 0 {name=l46 sig_type=std_logic lab=VSS}
 T {segment of RREF} 3520 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 360 60 0 0 {name=RREF7
-W=0.35
+C {sky130_fd_pr/res_high_po_0p35.sym} 360 60 0 0 {name=RREF7
 L=300
-model=res_high_po
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 360 30 0 1 {name=l47 sig_type=std_logic lab=RREF6}
 C {lab_pin.sym} 360 90 0 1 {name=l48 sig_type=std_logic lab=RREF7}
 C {lab_pin.sym} 340 60 0 0 {name=l49 sig_type=std_logic lab=VSS}
 T {segment of RREF} 300 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 820 60 0 0 {name=RREF8
-W=0.35
+C {sky130_fd_pr/res_high_po_0p35.sym} 820 60 0 0 {name=RREF8
 L=300
-model=res_high_po
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 820 30 0 1 {name=l50 sig_type=std_logic lab=RREF7}
 C {lab_pin.sym} 820 90 0 1 {name=l51 sig_type=std_logic lab=BIAS}
 C {lab_pin.sym} 800 60 0 0 {name=l52 sig_type=std_logic lab=VSS}
 T {segment of RREF} 760 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1280 60 0 0 {name=RSEN1
-W=0.35
+C {sky130_fd_pr/res_high_po_0p35.sym} 1280 60 0 0 {name=RSEN1
 L=300
-model=res_high_po
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1280 30 0 1 {name=l53 sig_type=std_logic lab=STAGE1}
 C {lab_pin.sym} 1280 90 0 1 {name=l54 sig_type=std_logic lab=RSEN1}
 C {lab_pin.sym} 1260 60 0 0 {name=l55 sig_type=std_logic lab=VSS}
 T {matches RREF, so STAGE1 = MIRROR at balance} 1220 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1740 60 0 0 {name=RSEN2
-W=0.35
+C {sky130_fd_pr/res_high_po_0p35.sym} 1740 60 0 0 {name=RSEN2
 L=300
-model=res_high_po
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1740 30 0 1 {name=l56 sig_type=std_logic lab=RSEN1}
 C {lab_pin.sym} 1740 90 0 1 {name=l57 sig_type=std_logic lab=RSEN2}
 C {lab_pin.sym} 1720 60 0 0 {name=l58 sig_type=std_logic lab=VSS}
 T {segment of RSEN} 1680 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2200 60 0 0 {name=RSEN3
-W=0.35
+C {sky130_fd_pr/res_high_po_0p35.sym} 2200 60 0 0 {name=RSEN3
 L=300
-model=res_high_po
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 2200 30 0 1 {name=l59 sig_type=std_logic lab=RSEN2}
 C {lab_pin.sym} 2200 90 0 1 {name=l60 sig_type=std_logic lab=RSEN3}
 C {lab_pin.sym} 2180 60 0 0 {name=l61 sig_type=std_logic lab=VSS}
 T {segment of RSEN} 2140 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2660 60 0 0 {name=RSEN4
-W=0.35
+C {sky130_fd_pr/res_high_po_0p35.sym} 2660 60 0 0 {name=RSEN4
 L=300
-model=res_high_po
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 2660 30 0 1 {name=l62 sig_type=std_logic lab=RSEN3}
 C {lab_pin.sym} 2660 90 0 1 {name=l63 sig_type=std_logic lab=RSEN4}
 C {lab_pin.sym} 2640 60 0 0 {name=l64 sig_type=std_logic lab=VSS}
 T {segment of RSEN} 2600 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3120 60 0 0 {name=RSEN5
-W=0.35
+C {sky130_fd_pr/res_high_po_0p35.sym} 3120 60 0 0 {name=RSEN5
 L=300
-model=res_high_po
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 3120 30 0 1 {name=l65 sig_type=std_logic lab=RSEN4}
 C {lab_pin.sym} 3120 90 0 1 {name=l66 sig_type=std_logic lab=RSEN5}
 C {lab_pin.sym} 3100 60 0 0 {name=l67 sig_type=std_logic lab=VSS}
 T {segment of RSEN} 3060 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3580 60 0 0 {name=RSEN6
-W=0.35
+C {sky130_fd_pr/res_high_po_0p35.sym} 3580 60 0 0 {name=RSEN6
 L=300
-model=res_high_po
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 3580 30 0 1 {name=l68 sig_type=std_logic lab=RSEN5}
 C {lab_pin.sym} 3580 90 0 1 {name=l69 sig_type=std_logic lab=RSEN6}
 C {lab_pin.sym} 3560 60 0 0 {name=l70 sig_type=std_logic lab=VSS}
 T {segment of RSEN} 3520 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 360 260 0 0 {name=RSEN7
-W=0.35
+C {sky130_fd_pr/res_high_po_0p35.sym} 360 260 0 0 {name=RSEN7
 L=300
-model=res_high_po
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 360 230 0 1 {name=l71 sig_type=std_logic lab=RSEN6}
 C {lab_pin.sym} 360 290 0 1 {name=l72 sig_type=std_logic lab=RSEN7}
 C {lab_pin.sym} 340 260 0 0 {name=l73 sig_type=std_logic lab=VSS}
 T {segment of RSEN} 300 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 820 260 0 0 {name=RSEN8
-W=0.35
+C {sky130_fd_pr/res_high_po_0p35.sym} 820 260 0 0 {name=RSEN8
 L=300
-model=res_high_po
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 820 230 0 1 {name=l74 sig_type=std_logic lab=RSEN7}
