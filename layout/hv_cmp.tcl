@@ -517,11 +517,11 @@ proc hv_cmp::strings {x0 y0 drops} {
         drop_m3 $net $x $y
     }
 
-    # Substrate ring to VSS between bars 7 and 8
-    set y [expr {([lindex $bars 7] + [lindex $bars 8]) / 2}]
+    # Substrate ring to VSS at its lower left corner
+    set y [expr {$by0 + 0.265}]
     set xv [dict get $drops VSS]
-    mcon [expr {$bx0 + 0.17}] $y
-    hline m1 $y [expr {$xv - 0.16}] [expr {$bx0 + 0.17}] 0.29
+    mcon [expr {$bx0 + 0.265}] $y
+    hline m1 $y [expr {$xv - 0.16}] [expr {$bx0 + 0.265}] 0.29
     stack $xv $y
     drop_m3 VSS $xv $y
     return $b
@@ -531,7 +531,7 @@ proc hv_cmp::strings {x0 y0 drops} {
 # Entry
 # ------------------------------------------------------------------------------
 
-proc hv_cmp_draw {{late 4}} {
+proc hv_cmp_draw {{late 2}} {
     global hv_cmp_pins hv_cmp_bbox hv_cmp_map
     set hv_cmp::reach {}
     array unset hv_cmp::probes
