@@ -3,7 +3,6 @@
 # ==============================================================================
 
 namespace eval hv_cmp {
-    variable um 200.0
     variable track_pitch 0.6
     variable track_y0 2.0
     variable pin_pitch 2.0
@@ -458,7 +457,8 @@ proc hv_cmp::pair {x0 y0 late} {
 # Sixteen horizontal bars, RREF on the even ones and RSEN on the odd ones.
 # Each string snakes through its bars with met1 (RREF, past the bar ends)
 # or met2 (RSEN, over the contact heads) jumpers, so both string ends are
-# on the left.  The block is drawn first, away from everything, and turned.
+# on the left.  The generator draws upright at the origin, so the block is
+# drawn first, while the cell is still empty, and then turned into place.
 proc hv_cmp::strings {x0 y0 drops} {
     box values 0 0 0 0
     sky130::sky130_fd_pr__res_high_po_0p35_draw \
@@ -597,7 +597,7 @@ proc hv_cmp_draw {{late 2}} {
         box values [hv_cmp::q [expr {$px - 0.165}]]um 0um [hv_cmp::q [expr {$px + 0.165}]]um 0.5um
         label $port c metal3
         port make [expr {$i + 1}]
-        dict set hv_cmp_pins $port [list met3 $px 0.25]
+        dict set hv_cmp_pins $port [list metal3 $px 0.25]
         incr i
     }
     hv_cmp::draw_tracks
