@@ -71,13 +71,23 @@ bridge-blocks-%: $(BRIDGE_LEAVES)
 # Core and start-up by hand
 # ------------------------------------------------------------------------------
 
+# Load and start level of the core harvest run. A heavier load pulls VOUT
+# to the bottom of the supply range (HARVEST_ILOAD=38e-6 HARVEST_VSTART=0.6
+# gives about 0.6 V at ss_cold), and HARVEST_TAG keeps such runs apart.
+HARVEST_ILOAD  ?= 20e-6
+HARVEST_VSTART ?= 0.9
+HARVEST_TAG    ?=
+
 # Core harvesting at code 10000 at corner $(1)
 define harvest_core
-	$(call corner_deck,benches/blocks/harvest_core.sp,$(1),$(BRIDGE_RUN)/harvest_$(1))
-	cd $(BRIDGE_RUN)/harvest_$(1) && ngspice -b harvest_core.sp > harvest_core.log 2>&1
-	$(PYTHON) benches/measure_harvest.py $(BRIDGE_RUN)/harvest_$(1)/harvest_core.txt \
-	    --iload 20e-6 --start 10 --end 14 --cout 1e-6 > $(BRIDGE_RUN)/harvest_$(1)/figures.txt
-	@sed "s/^/$(1) harvest_core: /" $(BRIDGE_RUN)/harvest_$(1)/figures.txt
+	$(call corner_deck,benches/blocks/harvest_core.sp,$(1),$(BRIDGE_RUN)/harvest_$(1)$(HARVEST_TAG))
+	sed -i "s/^\.end\$$/.param iload=$(HARVEST_ILOAD) vstart=$(HARVEST_VSTART)\n.end/" \
+	    $(BRIDGE_RUN)/harvest_$(1)$(HARVEST_TAG)/harvest_core.sp
+	cd $(BRIDGE_RUN)/harvest_$(1)$(HARVEST_TAG) && ngspice -b harvest_core.sp > harvest_core.log 2>&1
+	$(PYTHON) benches/measure_harvest.py $(BRIDGE_RUN)/harvest_$(1)$(HARVEST_TAG)/harvest_core.txt \
+	    --iload $(HARVEST_ILOAD) --start 10 --end 14 --cout 1e-6 \
+	    > $(BRIDGE_RUN)/harvest_$(1)$(HARVEST_TAG)/figures.txt
+	@sed "s/^/$(1)$(HARVEST_TAG) harvest_core: /" $(BRIDGE_RUN)/harvest_$(1)$(HARVEST_TAG)/figures.txt
 endef
 
 # Development harvest run on the core at one corner (CORNER=tt)
