@@ -10,7 +10,9 @@ hv_pair.sch  Cross-coupled PMOS upper half of the bridge
 T {Each side: 4 x W = 300 um, nf = 30 (10 um fingers), 1.2 mm in all.
 L = 0.17 um: drop at peak current 4 mV at tt and 26 mV at ss_cold
 with VOUT at its harvest level of 0.81 V. The off side then leaks
-0.12 uA at ff_hot, 1.2 V, where L = 0.15 um would leak near 5 uA.} -280 -320 0 0 0.25 0.25 {}
+0.12 uA at ff_hot, 1.2 V, where L = 0.15 um would leak near 5 uA.
+Junction areas as drawn by the kit generator: strips of 0.31 um
+between fingers and 0.30 um at both ends, which are sources.} -280 -320 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -240 -200 0 1 {name=p1 lab=VP}
 C {devices/iopin.sym} -240 -170 0 1 {name=p2 lab=VN}
 C {devices/iopin.sym} -240 -140 0 1 {name=p3 lab=VOUT}
@@ -19,10 +21,10 @@ W=300
 L=0.17
 nf=30
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+ad="'int((nf+1)/2) * W/nf * 0.31'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.31)'"
+as="'(int((nf+2)/2) - 2) * W/nf * 0.31 + 2 * W/nf * 0.30'"
+ps="'2*(int((nf+2)/2) - 2) * (W/nf + 0.31) + 4 * (W/nf + 0.30)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -37,10 +39,10 @@ W=300
 L=0.17
 nf=30
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+ad="'int((nf+1)/2) * W/nf * 0.31'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.31)'"
+as="'(int((nf+2)/2) - 2) * W/nf * 0.31 + 2 * W/nf * 0.30'"
+ps="'2*(int((nf+2)/2) - 2) * (W/nf + 0.31) + 4 * (W/nf + 0.30)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -55,10 +57,10 @@ W=300
 L=0.17
 nf=30
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+ad="'int((nf+1)/2) * W/nf * 0.31'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.31)'"
+as="'(int((nf+2)/2) - 2) * W/nf * 0.31 + 2 * W/nf * 0.30'"
+ps="'2*(int((nf+2)/2) - 2) * (W/nf + 0.31) + 4 * (W/nf + 0.30)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -73,10 +75,10 @@ W=300
 L=0.17
 nf=30
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+ad="'int((nf+1)/2) * W/nf * 0.31'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.31)'"
+as="'(int((nf+2)/2) - 2) * W/nf * 0.31 + 2 * W/nf * 0.30'"
+ps="'2*(int((nf+2)/2) - 2) * (W/nf + 0.31) + 4 * (W/nf + 0.30)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -91,10 +93,10 @@ W=300
 L=0.17
 nf=30
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+ad="'int((nf+1)/2) * W/nf * 0.31'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.31)'"
+as="'(int((nf+2)/2) - 2) * W/nf * 0.31 + 2 * W/nf * 0.30'"
+ps="'2*(int((nf+2)/2) - 2) * (W/nf + 0.31) + 4 * (W/nf + 0.30)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -109,10 +111,10 @@ W=300
 L=0.17
 nf=30
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+ad="'int((nf+1)/2) * W/nf * 0.31'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.31)'"
+as="'(int((nf+2)/2) - 2) * W/nf * 0.31 + 2 * W/nf * 0.30'"
+ps="'2*(int((nf+2)/2) - 2) * (W/nf + 0.31) + 4 * (W/nf + 0.30)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -127,10 +129,10 @@ W=300
 L=0.17
 nf=30
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+ad="'int((nf+1)/2) * W/nf * 0.31'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.31)'"
+as="'(int((nf+2)/2) - 2) * W/nf * 0.31 + 2 * W/nf * 0.30'"
+ps="'2*(int((nf+2)/2) - 2) * (W/nf + 0.31) + 4 * (W/nf + 0.30)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -145,10 +147,10 @@ W=300
 L=0.17
 nf=30
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+ad="'int((nf+1)/2) * W/nf * 0.31'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.31)'"
+as="'(int((nf+2)/2) - 2) * W/nf * 0.31 + 2 * W/nf * 0.30'"
+ps="'2*(int((nf+2)/2) - 2) * (W/nf + 0.31) + 4 * (W/nf + 0.30)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
