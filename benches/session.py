@@ -59,6 +59,9 @@ COSIM_DELAY = 20e-9
 # pulls it low once the logic runs, so that every flop takes its reset value.
 # A 100 kOhm pull-down gave an edge slow enough for its crossing to land on a
 # rejected time step, and d_cosim then stopped on a time reversal.
+# The logic's first outputs leave Icarus at time zero and arrive after
+# COSIM_DELAY. Without a time point exactly there they were scheduled in the
+# past, and some mismatch samples then stopped on "Timestep too small".
 T_FIELD_RESET = 5e-6
 T_LOGIC_CHECK = 10e-6
 
@@ -234,8 +237,9 @@ Rclk    clk 0 100k
 Rtrim   trim 0 100k
 
 * Reset driver: RST_N from the logic level to low, 100 ns edge through
-* 1 kOhm into 1 pF of pin, as the tester's pins
-Vrst    rst_drive 0 pwl(0 {LOGIC_HIGH:g} {T_FIELD_RESET:g} {LOGIC_HIGH:g} {T_FIELD_RESET + 100e-9:g} 0)
+* 1 kOhm into 1 pF of pin, as the tester's pins. The corner at the
+* co-simulation delay puts a time point where the logic's first outputs land.
+Vrst    rst_drive 0 pwl(0 {LOGIC_HIGH:g} {COSIM_DELAY:g} {LOGIC_HIGH:g} {T_FIELD_RESET:g} {LOGIC_HIGH:g} {T_FIELD_RESET + 100e-9:g} 0)
 Rrst    rst_drive rst_n 1k
 Crst    rst_n 0 1p
 """

@@ -47,8 +47,9 @@ Rclk   clk   0 100k
 Rtrim  trim  0 100k
 
 * Reset driver: Icarus resets only on a falling edge, so RST_N starts at the
-* logic level and is driven low at 5 us, 100 ns edge through 1 kOhm into 1 pF
-Vrst   rst_drive 0 pwl(0 0.9 5u 0.9 5.1u 0)
+* logic level and is driven low at 5 us, 100 ns edge through 1 kOhm into 1 pF.
+* The corner at 20 ns puts a time point where the logic's first outputs land.
+Vrst   rst_drive 0 pwl(0 0.9 20n 0.9 5u 0.9 5.1u 0)
 Rrst   rst_drive rst_n 1k
 Crst   rst_n 0 1p
 

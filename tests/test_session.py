@@ -129,6 +129,7 @@ def test_field_reset_falls_after_start():
     times, values = levels[0::2], levels[1::2]
     assert values[0] == pytest.approx(session.LOGIC_HIGH) and values[-1] == 0.0
     assert times[-2] > 0.0 and times[-1] > times[-2]
+    assert session.COSIM_DELAY in times
     assert not re.search(r"^Rrst\s+rst_n\s+0\b", text, re.M)
 
 
