@@ -101,98 +101,94 @@ proc hv_nsw_draw {} {
 }
 
 # ------------------------------------------------------------------------------
-# Pair: 4 x W = 300 um per side, nf = 30 (10 um fingers), L = 0.17 um
+# Pair: 4 x W = 300 um per side, nf = 6 (50 um fingers), L = 0.17 um
 # ------------------------------------------------------------------------------
 
-# Checkerboard of units, two rows of four: row 0 is A B A B and row 1 is
-# B A B A. A has its drain on VP and gate on VN (MP1), B the reverse (MP2).
-set pair_pitch_x 18.1
-set pair_pitch_y 14.2
+# One row of eight units in the order A B B A A B B A, so both sides share
+# the centroid at x = 0. A has its drain on VP and gate on VN (MP1), B the
+# reverse (MP2). A mirrored row puts A at both ends, which is accepted
+# because the pair's own mismatch only moves the drop.
+set pair_pitch_x 6.6
+set pair_order   {VP VN VN VP VP VN VN VP}
 
-# Lines of VP and VN on metal3 in the lower half of each unit
+# Lines of VP and VN on metal3 in the lower half of the unit, equal widths
 proc pair_line {net} {
-    return [expr {$net eq "VP" ? {-4.6 -2.75} : {-2.35 -0.5}}]
+    return [expr {$net eq "VP" ? {-24.6 -12.75} : {-12.35 -0.5}}]
 }
 
 # One unit as its own cell, placed eight times, because the generator
 # draws at the origin only
 proc hv_pair_unit_draw {} {
     load hv_pair_unit
-    device pfet_01v8 {w 10 l 0.17 nf 30 viagr 100}
+    device pfet_01v8 {w 50 l 0.17 nf 6 viagr 100}
 
     # Sources on the even strips to the upper band, drains to the lower
-    for {set strip 0} {$strip <= 30} {incr strip} {
-        set x [expr {-7.2 + 0.48 * $strip}]
+    for {set strip 0} {$strip <= 6} {incr strip} {
+        set x [expr {-1.44 + 0.48 * $strip}]
         if {$strip % 2} {
-            strip_via $x -4.5 -0.6
+            strip_via $x -24.5 -0.6
         } else {
-            strip_via $x 0.6 4.5
+            strip_via $x 0.6 24.5
         }
     }
-    rect metal2 -7.45  0.5 8.0  4.6
-    rect metal2 -6.9  -4.6 6.9 -0.5
+    rect metal2 -1.69  0.5 2.24 24.6
+    rect metal2 -1.14 -24.6 1.14 -0.5
 
     # Well ring to VOUT, on the source band
-    rect metal1 7.62 0.5 7.92 4.6
-    rect via1   7.64 0.6 7.90 4.5
+    rect metal1 1.86 0.5 2.16 24.6
+    rect via1   1.88 0.6 2.14 24.5
 
     # Source band up to the VOUT plate
-    rect metal3 -7.45 0.5  8.0 4.6
-    rect via2   -7.3  0.65 7.8 4.45
-    rect via3   -7.2  0.7  7.7 4.4
+    rect metal3 -1.69 0.5  2.24 24.6
+    rect via2   -1.54 0.65 2.04 24.45
+    rect via3   -1.44 0.7  1.94 24.4
 
     # Gate straps and the bar on the left
-    rect metal1 -8.65  5.205 7.105  5.435
-    rect metal1 -8.65 -5.435 6.625 -5.205
-    rect metal1 -8.65 -5.435 -8.35  5.435
+    rect metal1 -2.89  25.205 1.345  25.435
+    rect metal1 -2.89 -25.435 0.865 -25.205
+    rect metal1 -2.89 -25.435 -2.59  25.435
     save hv_pair_unit
 }
 
 # Drain and gate of a placed unit to their lines
-proc pair_unit {cx cy drain gate} {
-    getcell hv_pair_unit child 0 0 parent [um $cx] [um $cy]
+proc pair_unit {cx drain gate} {
+    getcell hv_pair_unit child 0 0 parent [um $cx] 0um
     lassign [pair_line $drain] low high
-    rect via2 [expr {$cx - 6.8}] [expr {$cy + $low + 0.1}] [expr {$cx + 6.8}] [expr {$cy + $high - 0.1}]
+    rect via2 [expr {$cx - 1.04}] [expr {$low + 0.1}] [expr {$cx + 1.04}] [expr {$high - 0.1}]
     lassign [pair_line $gate] low high
-    rect metal2 [expr {$cx - 8.72}] [expr {$cy + $low + 0.05}] [expr {$cx - 8.28}] [expr {$cy + $high - 0.05}]
-    rect via1   [expr {$cx - 8.63}] [expr {$cy + $low + 0.1}] [expr {$cx - 8.37}] [expr {$cy + $high - 0.1}]
-    rect via2   [expr {$cx - 8.64}] [expr {$cy + $low + 0.12}] [expr {$cx - 8.36}] [expr {$cy + $high - 0.12}]
+    rect metal2 [expr {$cx - 2.96}] [expr {$low + 0.05}] [expr {$cx - 2.52}] [expr {$high - 0.05}]
+    rect via1   [expr {$cx - 2.87}] [expr {$low + 0.1}]  [expr {$cx - 2.61}] [expr {$high - 0.1}]
+    rect via2   [expr {$cx - 2.88}] [expr {$low + 0.12}] [expr {$cx - 2.60}] [expr {$high - 0.12}]
 }
 
 proc hv_pair_draw {} {
-    global pair_pitch_x pair_pitch_y port_index vp_bar vn_bar
+    global pair_pitch_x pair_order port_index vp_bar vn_bar
     set port_index 0
     hv_pair_unit_draw
     load hv_pair
-    set row_y [list [expr {$pair_pitch_y / 2}] [expr {-$pair_pitch_y / 2}]]
-    set first [expr {-1.5 * $pair_pitch_x}]
-    set last  [expr {1.5 * $pair_pitch_x}]
+    set first [expr {-3.5 * $pair_pitch_x}]
+    set last  [expr {3.5 * $pair_pitch_x}]
 
-    foreach cy $row_y row {0 1} {
-        for {set column 0} {$column < 4} {incr column} {
-            set cx [expr {$first + $column * $pair_pitch_x}]
-            if {($row + $column) % 2 == 0} {
-                pair_unit $cx $cy VP VN
-            } else {
-                pair_unit $cx $cy VN VP
-            }
-        }
-
-        # Row lines: VP leaves on the left, VN on the right
-        lassign [pair_line VP] low high
-        rect metal3 [expr {$first - 9.6}] [expr {$cy + $low}] [expr {$last + 7.05}] [expr {$cy + $high}]
-        lassign [pair_line VN] low high
-        rect metal3 [expr {$first - 8.8}] [expr {$cy + $low}] [expr {$last + 9.6}] [expr {$cy + $high}]
+    set cx $first
+    foreach drain $pair_order {
+        pair_unit $cx $drain [expr {$drain eq "VP" ? "VN" : "VP"}]
+        set cx [expr {$cx + $pair_pitch_x}]
     }
 
-    # Row ends joined on metal3, VOUT plate on metal4
-    set top [lindex $row_y 0]
-    set bottom [lindex $row_y 1]
-    set vp_bar [list [expr {$first - 10.45}] [expr {$bottom - 4.6}] [expr {$first - 9.45}] [expr {$top - 2.75}]]
-    set vn_bar [list [expr {$last + 9.45}] [expr {$bottom - 2.35}] [expr {$last + 10.45}] [expr {$top - 0.5}]]
+    # Row lines: VP leaves on the left, VN on the right
+    lassign [pair_line VP] low high
+    rect metal3 [expr {$first - 3.84}] $low [expr {$last + 1.29}] $high
+    lassign [pair_line VN] low high
+    rect metal3 [expr {$first - 3.04}] $low [expr {$last + 3.84}] $high
+
+    # End bars mirrored about the axis, so both bridge nodes leave alike
+    set vp_bar [list [expr {$first - 4.69}] -24.6 [expr {$first - 3.69}] -0.5]
+    set vn_bar [list [expr {$last + 3.69}]  -24.6 [expr {$last + 4.69}]  -0.5]
     rect metal3 {*}$vp_bar
     rect metal3 {*}$vn_bar
-    set plate [list [expr {$first - 8.8}] [expr {$bottom - 6.2}] [expr {$last + 8.2}] [expr {$top + 6.2}]]
+
+    # VOUT plate on metal4
+    set plate [list [expr {$first - 3.04}] -26.2 [expr {$last + 2.44}] 26.2]
     rect metal4 {*}$plate
 
     pin VP   metal3 {*}$vp_bar
@@ -274,7 +270,7 @@ if {[lindex $vn_bar 2] + 2.0 > $cmp_origin_x + $cmp_x0} {
 }
 set switch_d   [expr {[lindex [cmp_pin REF] 0] + 1.0}]
 set top_y      [expr {min($cmp_y0, 0.0) - 2.0}]
-set pair_y     14.0
+set pair_y     27.0
 set switch_y   [expr {$top_y - 9.0}]
 set vss_strap  [list [expr {$switch_y - 14.0}] [expr {$switch_y - 7.0}]]
 set tm_y       [expr {$switch_y - 16.5}]

@@ -6,20 +6,24 @@ S {}
 E {}
 T {==============================================================================
 hv_pair.sch  Cross-coupled PMOS upper half of the bridge
-==============================================================================} -280 -420 0 0 0.3 0.3 {}
-T {Each side: 4 x W = 300 um, nf = 30 (10 um fingers), 1.2 mm in all.
-L = 0.17 um: drop at peak current 4 mV at tt and 26 mV at ss_cold
-with VOUT at its harvest level of 0.81 V. The off side then leaks
-0.12 uA at ff_hot, 1.2 V, where L = 0.15 um would leak near 5 uA.
+==============================================================================} -280 -620 0 0 0.3 0.3 {}
+T {Each side: 4 x W = 300 um, nf = 6 (50 um fingers), 1.2 mm in all.
+L = 0.17 um: drop at peak current 4.2 mV at tt, 0.9 V and 27 mV at
+ss_cold with VOUT at its harvest level of 0.81 V. The off side then
+leaks 0.11 uA at ff_hot, 1.2 V, where L = 0.15 um would leak near 5 uA.
+Drop and leakage from make bridge-blocks on this schematic.
+nf = 6 rather than 30 leaves 48 pair devices in the extraction instead
+of 240, which shortens every extracted core run. The tt drop rises from
+4.08 mV only. Gate resistance of a 50 um finger is harmless at 200 Hz.
 Junction areas as drawn by the kit generator: strips of 0.31 um
-between fingers and 0.30 um at both ends, which are sources.} -280 -320 0 0 0.25 0.25 {}
+between fingers and 0.30 um at both ends, which are sources.} -280 -510 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -240 -200 0 1 {name=p1 lab=VP}
 C {devices/iopin.sym} -240 -170 0 1 {name=p2 lab=VN}
 C {devices/iopin.sym} -240 -140 0 1 {name=p3 lab=VOUT}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1a
 W=300
 L=0.17
-nf=30
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.31'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.31)'"
@@ -37,7 +41,7 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l1g lab=VN}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MP1b
 W=300
 L=0.17
-nf=30
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.31'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.31)'"
@@ -55,7 +59,7 @@ C {devices/lab_pin.sym} 180 0 0 0 {name=l2g lab=VN}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MP1c
 W=300
 L=0.17
-nf=30
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.31'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.31)'"
@@ -73,7 +77,7 @@ C {devices/lab_pin.sym} 380 0 0 0 {name=l3g lab=VN}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MP1d
 W=300
 L=0.17
-nf=30
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.31'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.31)'"
@@ -91,7 +95,7 @@ C {devices/lab_pin.sym} 580 0 0 0 {name=l4g lab=VN}
 C {sky130_fd_pr/pfet_01v8.sym} 0 160 0 0 {name=MP2a
 W=300
 L=0.17
-nf=30
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.31'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.31)'"
@@ -109,7 +113,7 @@ C {devices/lab_pin.sym} -20 160 0 0 {name=l5g lab=VP}
 C {sky130_fd_pr/pfet_01v8.sym} 200 160 0 0 {name=MP2b
 W=300
 L=0.17
-nf=30
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.31'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.31)'"
@@ -127,7 +131,7 @@ C {devices/lab_pin.sym} 180 160 0 0 {name=l6g lab=VP}
 C {sky130_fd_pr/pfet_01v8.sym} 400 160 0 0 {name=MP2c
 W=300
 L=0.17
-nf=30
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.31'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.31)'"
@@ -145,7 +149,7 @@ C {devices/lab_pin.sym} 380 160 0 0 {name=l7g lab=VP}
 C {sky130_fd_pr/pfet_01v8.sym} 600 160 0 0 {name=MP2d
 W=300
 L=0.17
-nf=30
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.31'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.31)'"
