@@ -25,6 +25,8 @@ Each design failure met while building the rectifier is kept here with its cause
 | A slow clock edge counted twice | the input bridge's unknown band between in_low and in_high | one threshold, in_low = in_high = 0.45 V |
 | A `let` in `.control` wrote a file | `>` is an output redirect there | codes are decoded in Python from measured bit levels |
 | `option temp` given before `reset` was lost | `reset` restores the deck's own temperature | set after `reset` or before the analysis, and the runner checks every "TEMP =" in the log |
+| CODE1, CODE2 and DONE sat at 0.45 V in every measurement process and in the start-up deck, and the kit buffers driving them drew 0.61 to 1.07 uA from VOUT at ff_hot | RST_N was held low from time zero, which gives Icarus no falling edge, so the flops were never reset and the output bridge held their unknown state at out_undef | RST_N starts at the logic level and a reset driver pulls it low at 5 us, as a level reset in silicon would act once the logic runs, and a run fails where any logic output stays at the unknown level |
+| With RST_N pulled low through 100 kOhm, ngspice stopped with "time reversal in Icarus Shim VPI" | the slow RC edge crossed the input threshold on a time step that was then rejected, and d_cosim cannot go back in time | the reset driver has 1 kOhm into 1 pF and a 100 ns edge, as the tester's pins |
 
 ## 3. Comparator
 
@@ -38,6 +40,7 @@ Each design failure met while building the rectifier is kept here with its cause
 | The MSB step was 0.55 mV where the others were 0.47 mV | narrow-width effects of one wide finger | one unit a finger |
 | The gate fell in 96 to 128 us at 0.45 V, ss, 0 C (cmp_gatefall.sp) | the mirrored sink alone was too weak there, and coupling from GATE disturbed it | a small low-threshold pull-down (MNX) gated by the sense drain, which cannot conduct while the switch must be on, and L = 1 um for pair and mirror |
 | `pfet_01v8_lvt` was rejected at L = 0.25 um | the kit has no model below L = 0.35 um for that device | L of 0.35 um or more |
+| The block benches loaded the comparator with a 20 um stand-in switch, so turn-off and gate fall were measured with about 60 % of the real gate load | the stand-in was written before the switch was sized to 34 um | every comparator block bench drives an hv_nsw instance. At ss, 0 C, 0.6 V the turn-off delay went from 49.7 to 52.5 us and the gate fall at 0.45 V from 62.9 to 64.1 us to half (68.3 to 69.4 us to a tenth, 88.4 to 89.4 us from the body-diode level), all inside 100 us |
 
 ## 4. Budgets and limits
 
@@ -48,8 +51,107 @@ Every binding row of the specification is met on the schematic in the run of `si
 | Switch on-resistance at least 80 Ohm at ff_hot | 42.5 Ohm with a 1.2 V gate, 58 Ohm at the 1.03 V it harvests at | bridge_ron.sp, ff, 70 C, nominal passives |
 | Switch on-resistance at most 150 Ohm at ss_cold | 247 Ohm at the 0.81 V it harvests at | bridge_ron.sp, ss, 0 C |
 | Switch drop at most 20 mV at ss_cold | 26 mV at 0.81 V | bridge_ron.sp, ss, 0 C |
-| Held offset at most 2 mV at tt | 2.36 mV, worst of 10 samples | offset bench under signoff, tt |
-| Untrimmed sigma at most 1.2 mV | 1.00 mV (comparator 1), 1.32 mV (comparator 2), 10 samples | offset bench under signoff, tt |
+| Held offset at most 2 mV at tt | 2.36 mV, worst of 10 samples, late segment at 4 units | offset bench under signoff, tt |
+| Untrimmed sigma at most 1.2 mV | 1.00 mV (comparator 1), 1.32 mV (comparator 2), 10 samples, late segment at 4 units | offset bench under signoff, tt |
+| Current from VOUT other than load and comparators at most 0.01 uA at every corner | 0.059 to 0.060 uA at ff_hot over 5 samples and 0.041 uA at the light point, with the logic reset. The core alone draws 0.046 to 0.063 uA at ff, 70 C | harvest bench at ff_hot, harvest_core.sp at the crossings |
+| Switch on-resistance at most 150 Ohm and drop at most 20 mV at ss_cold | 11.7 kOhm and 140 mV with a 0.6 V gate at ss, 0 C | bridge_ron.sp at the crossings |
 | Trim step sigma at most half an LSB | 0.45 and 0.55 LSB in two sets of 10 samples | cmp_offset_mm.sp, tt |
 
 With nfet_01v8 the switch's on-resistance changes by 0.44 times from tt to ff_hot and rises steeply at ss_cold, so the three on-resistance budgets cannot all hold with one width. The width was set for 90 to 100 Ohm at tt. A held offset of +3 mV at ff_hot with this width still gave 86.8 % efficiency in a development run, a scratch copy of harvest_core.sp with a 3 mV source in series with REF and an earlier version of the comparator, which is not kept.
+
+With the late segment at 2 units, the 30-sample offset run of section 7 holds the offset within 1.54 mV and gives untrimmed sigmas of 0.92 and 0.97 mV, so the held-offset and untrimmed-sigma budgets at tt are met there.
+
+The leakage budget was written for the kit buffers at an unknown logic level. What remains at ff_hot is the core's own off-state current at 70 C, which harvest_core.sp shows without any logic, and it costs no row of the specification.
+
+## 5. Field reset and current drawn from VOUT
+
+In every run that holds the trimmed codes (the harvest and offset measurement processes of benches/session.py, and benches/startup.sp), RST_N starts at the logic level and a reset driver pulls it low at 5 us through 1 kOhm into 1 pF with a 100 ns edge. Icarus then sees a falling edge, and every flop takes its reset value as a level reset would in silicon. The run fails if any of the 22 outputs of the output bridge (T1, T2, TM, CODE1, CODE2, DONE inside the hosvane instance) lies between 10 % and 90 % of the logic level at its lowest or highest point after 10 us. The check prints an error line that the session runner and signoff both treat as a failed run. With RST_N held low from time zero, the same check flags CODE1, CODE2 and DONE (11 outputs) in the start-up deck at tt and in a harvest deck at ff_hot.
+
+The harvest bench prints leak_ua, the mean current drawn from VOUT by anything other than the load and the comparators. It comes from a charge balance over the measured window of cycles 10 to 14:
+
+```
+leak_ua = (Qforward - Qreverse - ILoad T - Qcmp - Cout (VOUT(end) - VOUT(start))) / T
+```
+
+Qforward and Qreverse are the charges of the transducer current in the intervals where the input power is positive and negative, Qcmp is the charge through the comparators' supply ammeter, and T is the window. The charge stored on the IP's own capacitance at VOUT and the current through the open tester relay (10 GOhm) are left out, and each is below 1 nA. The following table compares the harvest bench at ff_hot with and without the field reset, on the same schematic with the late segment at 4 units.
+
+| Figure at ff_hot | RST_N low from time zero | RST_N driven low at 5 us |
+|---|---|---|
+| leak_ua, 5 mismatch samples | 0.61 to 1.07 uA | 0.059 to 0.060 uA |
+| eta, worst of 5 samples (limit 75 %) | 90.5 % | 94.9 % |
+| eta_light, nominal devices (stretch, 75 %) | 79.1 % | 86.9 % |
+| leak_ua at the light point | 0.62 uA | 0.041 uA |
+
+The schematic figures of the README (90.5 % and 79.1 %) were made with the flops never reset, so they are about 4 and 8 points pessimistic. With the late segment at 2 units and the reset in place, the harvest bench gives the figures below.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| eta, worst of 5 samples | 96.9 % | 95.5 % | 94.9 % |
+| eta_light, nominal devices | 93.3 % | 94.9 % | 86.9 % |
+| leak_ua, 5 samples | 0.00016 to 0.00017 uA | 0.00003 to 0.00004 uA | 0.059 to 0.060 uA |
+| Start-up to 0.8 V | 17.2 ms | 26.8 ms | 14.2 ms |
+
+## 6. Block benches at the crossings
+
+Each block's shortest bench was run once outside CI at the crossings that the specification's ranges allow, with `make -j 3 crossings` (mk/bridge.mk), on the schematic with the late segment at 2 units. The comparator benches drive an hv_nsw instance. The bridge benches take the corner's supply as the gate drive and output level. The core harvest deck holds the straps at code 10000, and its supply corner is the transducer current (IP = 135 uA at 0.6 V, 165 uA at 1.2 V), as in the sign-off. Two further core runs with a 38 uA load, which an ideal bridge would hold at 0.6 V, test the bottom of the supply range. The following table holds every figure with its deck and corner.
+
+| Case | Corner | Deck | Figures | Status |
+|---|---|---|---|---|
+| ss, 0 C, 0.6 V | ss, 0 C, 0.6 V, high passives | cmp_turnoff.sp | threshold at code 16 +0.73 mV, delay 47.4 us | met (100 us) |
+| | | cmp_offset.sp | +0.75 mV at code 16, LSB 0.41 mV, steps 0.29 to 0.56 mV, monotonic | met |
+| | | bridge_ron.sp | Ron 11.7 kOhm, switch drop 140 mV at 135 uA | unmet (150 Ohm, 20 mV) |
+| | | bridge_pdrop.sp | PMOS drop 159 mV at 135 uA, off-side leakage 0.014 nA | unmet (20 mV) |
+| | | harvest_core.sp, 20 uA | eta 95.9 %, veff 95.7 %, VOUT 0.807 V, no extra edge, leak 0.004 uA | met |
+| | | harvest_core.sp, 38 uA | VOUT 0.30 V and still falling at 70 ms, eta 45.3 %, veff 38.2 %, comparators 0.001 uA | unmet (VOUT under 0.6 V) |
+| ss, 0 C, 1.2 V | ss, 0 C, 1.2 V, high passives | cmp_turnoff.sp | threshold +0.58 mV, delay 6.7 us | met |
+| | | cmp_offset.sp | +0.59 mV at code 16, LSB 0.46 mV, steps 0.34 to 0.60 mV, monotonic | met |
+| | | bridge_ron.sp | Ron 44 Ohm, switch drop 7.2 mV at 165 uA | met |
+| | | bridge_pdrop.sp | PMOS drop 1.4 mV, off-side leakage 0.007 nA | met |
+| | | harvest_core.sp, 20 uA | eta 97.2 %, veff 98.2 %, VOUT 1.042 V, no extra edge, leak 0.003 uA | met |
+| ff, 70 C, 0.6 V | ff, 70 C, 0.6 V, low passives | cmp_turnoff.sp | threshold -0.27 mV, delay 4.1 us | met |
+| | | cmp_offset.sp | -0.27 mV at code 16, LSB 0.56 mV, steps 0.42 to 0.76 mV, monotonic | met |
+| | | bridge_ron.sp | Ron 1.58 kOhm, switch drop 85 mV at 135 uA | unmet (150 Ohm) |
+| | | bridge_pdrop.sp | PMOS drop 17.4 mV, off-side leakage 24.5 nA | met |
+| | | harvest_core.sp, 20 uA | eta 95.3 %, veff 97.2 %, VOUT 0.801 V, no extra edge, leak 0.046 uA | met |
+| | | harvest_core.sp, 38 uA | eta 82.9 %, veff 82.0 %, VOUT 0.552 V, no extra edge, leak 0.028 uA | printed (VOUT under 0.6 V) |
+| ss, low passives | ss, 0 C, 0.6 V, low passives | cmp_turnoff.sp | threshold +0.73 mV, delay 40.9 us | met |
+| | | cmp_offset.sp | +0.74 mV at code 16, LSB 0.41 mV, steps 0.29 to 0.56 mV, monotonic | met |
+| | | bridge_ron.sp | Ron 11.7 kOhm, switch drop 140 mV (no kit passive in the switch) | unmet (150 Ohm, 20 mV) |
+| | | bridge_pdrop.sp | PMOS drop 159 mV, off-side leakage 0.014 nA | unmet (20 mV) |
+| | | harvest_core.sp, 20 uA | eta 95.7 %, veff 95.6 %, VOUT 0.807 V, no extra edge, leak 0.004 uA | met |
+| ff, high passives | ff, 70 C, 1.2 V, high passives | cmp_turnoff.sp | threshold -1.10 mV, delay 3.0 us | met |
+| | | cmp_offset.sp | -1.10 mV at code 16, LSB 0.57 mV, steps 0.43 to 0.79 mV, monotonic | met |
+| | | bridge_ron.sp | Ron 42.5 Ohm, switch drop 6.9 mV at 165 uA | unmet (80 Ohm at ff_hot, section 4) |
+| | | bridge_pdrop.sp | PMOS drop 0.95 mV, off-side leakage 125 nA | met |
+| | | harvest_core.sp, 20 uA | eta 95.3 %, veff 98.1 %, VOUT 1.036 V, no extra edge, leak 0.063 uA | met |
+
+Every row of the specification that the core harvest run bears on (eta, veff, function and stability at IP = 150 uA within 10 % and ILoad = 20 uA) holds at every crossing. The comparator turns off within 47.4 us and stays monotonic over its 32 codes everywhere, and its untrimmed threshold at mid code stays inside -1.10 to +0.75 mV, well within the trim range.
+
+The bottom of the supply range at ss, 0 C is not held. With a 0.6 V gate the nfet_01v8 switch is barely above threshold (11.7 kOhm) and the PMOS pair drops 159 mV, so a load that an ideal bridge would carry at 0.6 V pulls VOUT down to where the comparators stop (0.30 V), and the bridge rectifies through its body diodes. This case is unmet and stays listed. A scratch operating-point deck (build/work_repairs/scratch_lvt, not kept) put nfet_01v8_lvt of the same size at 3.6 kOhm and 97 mV there, at the price of 16 nA of off-state current per switch at ff, 70 C, 1.2 V, so a low-threshold switch alone does not mend it. A mend needs a gate drive above VOUT or a switch several times wider, and both change the architecture (DR1 sized the switch from the held offset), so they go to review first.
+
+## 7. Offset over 30 samples
+
+`make offset-mc` runs the offset bench at tt over 30 fixed-seed samples (`signoff sim signoff/hosvane.toml offset --corner tt --samples 30 -j 3`), with the late segment at 2 units, on the schematic. Each sample is trimmed by the sequencer at 27 C and 0.9 V and held over 0.6 to 1.2 V and 0 to 70 C. Its figures are given below, and no sample misses.
+
+| Figure | Value |
+|---|---|
+| Worst held offset (limit 3 mV) | 1.54 mV (sample 18) |
+| Held offset range over all samples and conditions | -0.22 to +1.54 mV |
+| Untrimmed sigma at mid code, comparator 1 | 0.92 mV |
+| Untrimmed sigma at mid code, comparator 2 | 0.97 mV |
+| Codes found, comparator 1 and 2 | 11 to 20, 12 to 20 |
+| Forced supply current during the search | 0.71 to 0.76 uA |
+
+## 8. Runs
+
+The figures of sections 3 and 5 to 7 come from the runs below, all on the schematic of the leaf cells with the SPICE core and top above them. None comes from an extracted layout.
+
+| Run | Command | Schematic |
+|---|---|---|
+| Comparator load, before | `benches/blocks/run_cmp.sh turnoff ss_cold` and `gatefall ss_cold` with the 20 um stand-in | late segment at 4 units |
+| Comparator load, after | the same with hv_nsw | late segment at 4 units, and at 2 units (47.4 us, gate fall 55.6 us to half, 59.8 us to a tenth, 79.4 us from the body-diode level) |
+| Field reset, before and after | `signoff sim signoff/hosvane.toml harvest --corner ff_hot -j 3`, with the old and the new field of benches/session.py | late segment at 4 units |
+| Harvest and start-up | `make harvest CORNER=tt`, `CORNER=ss_cold`, `CORNER=ff_hot`, and `make startup` at the three corners | late segment at 2 units |
+| Crossings | `make -j 3 crossings`, and `make harvest-core CORNER=ss_cold HARVEST_ILOAD=38e-6 HARVEST_VSTART=0.6` (also at ff_hot_0v6) | late segment at 2 units |
+| Offset over 30 samples | `make offset-mc` | late segment at 2 units |
+
