@@ -17,7 +17,7 @@ layout: $(LAYOUT_RUN)/hv_core.gds
 
 # Magic reads any .mag already in its folder before drawing, so it starts
 # from an empty one.
-$(LAYOUT_RUN)/hv_core.gds: layout/hv_core.tcl $(wildcard layout/hv_cmp.tcl)
+$(LAYOUT_RUN)/hv_core.gds: layout/hv_core.tcl
 	rm -rf $(LAYOUT_RUN)
 	@mkdir -p $(LAYOUT_RUN)
 	cd $(LAYOUT_RUN) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
@@ -34,3 +34,9 @@ $(BUILD)/hv_core_schematic.spice: $(CORE_LEAVES) spice/hv_core.spice
 core: layout $(BUILD)/hv_core_schematic.spice
 	@mkdir -p $(CORE_RUN)
 	signoff sim signoff/hv_core.toml core --corner $(CORNER) -j 1 --out $(CORE_RUN)/core_$(CORNER)
+
+# Layout picture for the docs, committed as doc/hv_core_layout.png
+.PHONY: layout-png
+layout-png: layout
+	klayout -zz -rd gds=$(LAYOUT_RUN)/hv_core.gds -rd png=doc/hv_core_layout.png \
+	    -r layout/hv_core_png.py
