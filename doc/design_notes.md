@@ -53,7 +53,7 @@ Every binding row of the specification is met on the schematic in the run of `si
 | Switch drop at most 20 mV at ss_cold | 26 mV at 0.81 V | bridge_ron.sp, ss, 0 C |
 | Held offset at most 2 mV at tt | 2.36 mV, worst of 10 samples, late segment at 4 units | offset bench under signoff, tt |
 | Untrimmed sigma at most 1.2 mV | 1.00 mV (comparator 1), 1.32 mV (comparator 2), 10 samples, late segment at 4 units | offset bench under signoff, tt |
-| Current from VOUT other than load and comparators at most 0.01 uA at every corner | 0.059 to 0.060 uA at ff_hot over 5 samples and 0.041 uA at the light point, with the logic reset. The core alone draws 0.046 to 0.063 uA at ff, 70 C | harvest bench at ff_hot, harvest_core.sp at the crossings |
+| Current from VOUT other than load and comparators at most 0.01 uA at every corner | 0.053 to 0.055 uA at ff_hot over 5 samples and 0.037 uA at the light point, with the logic reset. The core alone draws 0.042 to 0.058 uA at ff, 70 C | harvest bench at ff_hot, harvest_core.sp at the crossings |
 | Switch on-resistance at most 150 Ohm and drop at most 20 mV at ss_cold | 11.7 kOhm and 140 mV with a 0.6 V gate at ss, 0 C | bridge_ron.sp at the crossings |
 | Trim step sigma at most half an LSB | 0.45 and 0.55 LSB in two sets of 10 samples | cmp_offset_mm.sp, tt |
 
@@ -86,9 +86,9 @@ The schematic figures of the README (90.5 % and 79.1 %) were made with the flops
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| eta, worst of 5 samples | 96.9 % | 95.5 % | 94.9 % |
-| eta_light, nominal devices | 93.3 % | 94.9 % | 86.9 % |
-| leak_ua, 5 samples | 0.00016 to 0.00017 uA | 0.00003 to 0.00004 uA | 0.059 to 0.060 uA |
+| eta, worst of 5 samples | 96.9 % | 95.4 % | 94.9 % |
+| eta_light, nominal devices | 93.3 % | 94.9 % | 87.0 % |
+| leak_ua, 5 samples | 0.00015 to 0.00016 uA | 0.00003 to 0.00004 uA | 0.053 to 0.055 uA |
 | Start-up to 0.8 V | 17.2 ms | 26.8 ms | 14.2 ms |
 
 ## 6. Block benches at the crossings
@@ -100,34 +100,34 @@ Each block's shortest bench was run once outside CI at the crossings that the sp
 | ss, 0 C, 0.6 V | ss, 0 C, 0.6 V, high passives | cmp_turnoff.sp | threshold at code 16 +0.73 mV, delay 47.4 us | met (100 us) |
 | | | cmp_offset.sp | +0.75 mV at code 16, LSB 0.41 mV, steps 0.29 to 0.56 mV, monotonic | met |
 | | | bridge_ron.sp | Ron 11.7 kOhm, switch drop 140 mV at 135 uA | unmet (150 Ohm, 20 mV) |
-| | | bridge_pdrop.sp | PMOS drop 159 mV at 135 uA, off-side leakage 0.014 nA | unmet (20 mV) |
-| | | harvest_core.sp, 20 uA | eta 95.9 %, veff 95.7 %, VOUT 0.807 V, no extra edge, leak 0.004 uA | met |
-| | | harvest_core.sp, 38 uA | VOUT 0.30 V and still falling at 70 ms, eta 45.3 %, veff 38.2 %, comparators 0.001 uA | unmet (VOUT under 0.6 V) |
+| | | bridge_pdrop.sp | PMOS drop 162 mV at 135 uA, off-side leakage 0.013 nA | unmet (20 mV) |
+| | | harvest_core.sp, 20 uA | eta 95.8 %, veff 95.6 %, VOUT 0.807 V, no extra edge, leak 0.004 uA | met |
+| | | harvest_core.sp, 38 uA | VOUT 0.29 V and still falling at 70 ms, eta 44.0 %, veff 37.0 %, comparators 0.001 uA | unmet (VOUT under 0.6 V) |
 | ss, 0 C, 1.2 V | ss, 0 C, 1.2 V, high passives | cmp_turnoff.sp | threshold +0.58 mV, delay 6.7 us | met |
 | | | cmp_offset.sp | +0.59 mV at code 16, LSB 0.46 mV, steps 0.34 to 0.60 mV, monotonic | met |
 | | | bridge_ron.sp | Ron 44 Ohm, switch drop 7.2 mV at 165 uA | met |
-| | | bridge_pdrop.sp | PMOS drop 1.4 mV, off-side leakage 0.007 nA | met |
+| | | bridge_pdrop.sp | PMOS drop 1.45 mV, off-side leakage 0.007 nA | met |
 | | | harvest_core.sp, 20 uA | eta 97.2 %, veff 98.2 %, VOUT 1.042 V, no extra edge, leak 0.003 uA | met |
 | ff, 70 C, 0.6 V | ff, 70 C, 0.6 V, low passives | cmp_turnoff.sp | threshold -0.27 mV, delay 4.1 us | met |
 | | | cmp_offset.sp | -0.27 mV at code 16, LSB 0.56 mV, steps 0.42 to 0.76 mV, monotonic | met |
 | | | bridge_ron.sp | Ron 1.58 kOhm, switch drop 85 mV at 135 uA | unmet (150 Ohm) |
-| | | bridge_pdrop.sp | PMOS drop 17.4 mV, off-side leakage 24.5 nA | met |
-| | | harvest_core.sp, 20 uA | eta 95.3 %, veff 97.2 %, VOUT 0.801 V, no extra edge, leak 0.046 uA | met |
-| | | harvest_core.sp, 38 uA | eta 82.9 %, veff 82.0 %, VOUT 0.552 V, no extra edge, leak 0.028 uA | printed (VOUT under 0.6 V) |
+| | | bridge_pdrop.sp | PMOS drop 18.2 mV, off-side leakage 21.8 nA | met |
+| | | harvest_core.sp, 20 uA | eta 95.3 %, veff 97.2 %, VOUT 0.801 V, no extra edge, leak 0.042 uA | met |
+| | | harvest_core.sp, 38 uA | eta 82.9 %, veff 82.0 %, VOUT 0.552 V, no extra edge, leak 0.025 uA | printed (VOUT under 0.6 V) |
 | ss, low passives | ss, 0 C, 0.6 V, low passives | cmp_turnoff.sp | threshold +0.73 mV, delay 40.9 us | met |
 | | | cmp_offset.sp | +0.74 mV at code 16, LSB 0.41 mV, steps 0.29 to 0.56 mV, monotonic | met |
 | | | bridge_ron.sp | Ron 11.7 kOhm, switch drop 140 mV (no kit passive in the switch) | unmet (150 Ohm, 20 mV) |
-| | | bridge_pdrop.sp | PMOS drop 159 mV, off-side leakage 0.014 nA | unmet (20 mV) |
-| | | harvest_core.sp, 20 uA | eta 95.7 %, veff 95.6 %, VOUT 0.807 V, no extra edge, leak 0.004 uA | met |
+| | | bridge_pdrop.sp | PMOS drop 162 mV, off-side leakage 0.013 nA | unmet (20 mV) |
+| | | harvest_core.sp, 20 uA | eta 95.6 %, veff 95.5 %, VOUT 0.807 V, no extra edge, leak 0.004 uA | met |
 | ff, high passives | ff, 70 C, 1.2 V, high passives | cmp_turnoff.sp | threshold -1.10 mV, delay 3.0 us | met |
 | | | cmp_offset.sp | -1.10 mV at code 16, LSB 0.57 mV, steps 0.43 to 0.79 mV, monotonic | met |
 | | | bridge_ron.sp | Ron 42.5 Ohm, switch drop 6.9 mV at 165 uA | unmet (80 Ohm at ff_hot, section 4) |
-| | | bridge_pdrop.sp | PMOS drop 0.95 mV, off-side leakage 125 nA | met |
-| | | harvest_core.sp, 20 uA | eta 95.3 %, veff 98.1 %, VOUT 1.036 V, no extra edge, leak 0.063 uA | met |
+| | | bridge_pdrop.sp | PMOS drop 0.96 mV, off-side leakage 114 nA | met |
+| | | harvest_core.sp, 20 uA | eta 95.4 %, veff 98.1 %, VOUT 1.036 V, no extra edge, leak 0.058 uA | met |
 
 Every row of the specification that the core harvest run bears on (eta, veff, function and stability at IP = 150 uA within 10 % and ILoad = 20 uA) holds at every crossing. The comparator turns off within 47.4 us and stays monotonic over its 32 codes everywhere, and its untrimmed threshold at mid code stays inside -1.10 to +0.75 mV, well within the trim range.
 
-The bottom of the supply range at ss, 0 C is not held. With a 0.6 V gate the nfet_01v8 switch is barely above threshold (11.7 kOhm) and the PMOS pair drops 159 mV, so a load that an ideal bridge would carry at 0.6 V pulls VOUT down to where the comparators stop (0.30 V), and the bridge rectifies through its body diodes. This case is unmet and stays listed. A scratch operating-point deck (build/work_repairs/scratch_lvt, not kept) put nfet_01v8_lvt of the same size at 3.6 kOhm and 97 mV there, at the price of 16 nA of off-state current per switch at ff, 70 C, 1.2 V, so a low-threshold switch alone does not mend it. A mend needs a gate drive above VOUT or a switch several times wider, and both change the architecture (DR1 sized the switch from the held offset), so they go to review first.
+The bottom of the supply range at ss, 0 C is not held. With a 0.6 V gate the nfet_01v8 switch is barely above threshold (11.7 kOhm) and the PMOS pair drops 162 mV, so a load that an ideal bridge would carry at 0.6 V pulls VOUT down to where the comparators stop (0.29 V), and the bridge rectifies through its body diodes. This case is unmet and stays listed. A scratch operating-point deck (build/work_repairs/scratch_lvt, not kept) put nfet_01v8_lvt of the same size at 3.6 kOhm and 97 mV there, at the price of 16 nA of off-state current per switch at ff, 70 C, 1.2 V, so a low-threshold switch alone does not mend it. A mend needs a gate drive above VOUT or a switch several times wider, and both change the architecture (DR1 sized the switch from the held offset), so they go to review first.
 
 ## 7. Offset over 30 samples
 
@@ -144,7 +144,7 @@ The bottom of the supply range at ss, 0 C is not held. With a 0.6 V gate the nfe
 
 ## 8. Runs
 
-The figures of sections 3 and 5 to 7 come from the runs below, all on the schematic of the leaf cells with the SPICE core and top above them. None comes from an extracted layout.
+The figures of sections 3 and 5 to 7 come from the runs below, all on the schematic of the leaf cells with the SPICE core and top above them. None comes from an extracted layout. The runs with the late segment at 2 units were made with the pair at nf = 6 and with the kit generator's junction areas in hv_pair and hv_nsw.
 
 | Run | Command | Schematic |
 |---|---|---|
