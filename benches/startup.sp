@@ -7,10 +7,7 @@ Hosvane start-up from an empty output
 .param rstrap=10k
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../build/xschem/hv_pair.spice
-.include ../build/xschem/hv_nsw.spice
-.include ../build/xschem/hv_cmp.spice
-.include ../spice/hv_core.spice
+.include ../build/hv_core_schematic.spice
 .include ../spice/hosvane.spice
 .model hv_trimseq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/hv_trimseq.vvp"] delay=20n
 

@@ -9,10 +9,10 @@ JOBS           ?= 3
 BENCH_RUN      ?= $(BUILD)/benches
 OFFSET_SAMPLES ?= 30
 
-# Leaf netlists and the sequencer, by name, because xschem.mk and rtl.mk are
-# read after this file
+# Drawn core, its schematic file, leaf netlists and the sequencer, by name,
+# because layout.mk, xschem.mk and rtl.mk are read after this file
 BENCH_NEEDS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(wildcard xschem/*.sch)) \
-               $(BUILD)/hv_trimseq.vvp
+               $(BUILD)/hv_trimseq.vvp $(BUILD)/layout/hv_core.gds $(BUILD)/hv_core_schematic.spice
 
 .PHONY: harvest offset startup offset-mc
 

@@ -95,7 +95,7 @@ harvest-core: $(BRIDGE_LEAVES)
 	$(call harvest_core,$(CORNER))
 
 # Start-up deck by hand at one corner (CORNER=tt)
-startup-core: $(BRIDGE_LEAVES) $(BUILD)/hv_trimseq.vvp
+startup-core: $(BRIDGE_LEAVES) $(BUILD)/hv_core_schematic.spice $(BUILD)/hv_trimseq.vvp
 	$(call corner_deck,benches/startup.sp,$(CORNER),$(BRIDGE_RUN)/startup_$(CORNER))
 	cd $(BRIDGE_RUN)/startup_$(CORNER) && \
 	    sed -i "s#\$$ROOT#$(CURDIR)#" startup.sp && ngspice -b startup.sp > startup.log 2>&1
