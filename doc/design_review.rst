@@ -12,10 +12,12 @@ Hosvane design review
 The plan of the rectifier was read against the specification by reviewers
 who had no part in it. They worked concrete cases through it by hand
 arithmetic and small behavioural models, and reported only faults that they
-could show. A second reading added one case (DR10). Each finding below
-keeps its failing case, its severity, the fix and the run that covers it.
-The status column says what that run showed on the schematic, or that it
-has not been run yet.
+could show. A second reading added one case (DR10), and a reading of the
+schematic as built and of the plan for the drawn core added DR11 to DR16.
+Each finding below keeps its failing case, its severity, the fix and the
+run that covers it. The status column says what that run showed, on the
+schematic or on the extracted core as section 3 gives, or that it has not
+been run yet.
 
 2. Findings
 ===========
@@ -129,16 +131,77 @@ The table lists every finding with its current status.
        no positive feedback. stability at every corner: met. The held offset
        still reaches -0.47 mV at ff_hot, so the shift does not keep every
        sample late.
-
+   * - DR11
+     - The 4-unit harvest-only segment holds the threshold 1.7 to 1.9 mV
+       late and uses most of the offset row's margin (2.58 mV against 3 mV),
+       and a late threshold returns charge.
+     - serious
+     - Harvest and offset were run at tt and ff_hot over 5 samples with the
+       segment at 4, 2 and 0 units. Two units give the most margin with no
+       extra gate edge and no loss of efficiency, so the segment is 2 units.
+     - The recorded runs (design notes, section 8): worst held offset 2.32,
+       1.54 and 2.83 mV for 4, 2 and 0 units. offset_trimmed on the extracted core,
+       10 samples a corner: met, worst 2.15 mV at ss_cold. stability: 0 extra
+       edges at every corner and sample.
+   * - DR12
+     - The comparator's block benches drove a 20 um stand-in switch, about
+       60 % of the real gate load.
+     - serious
+     - Every comparator block bench drives an hv_nsw instance.
+     - cmp_turnoff.sp and cmp_gatefall.sp at ss_cold with the 2-unit segment:
+       turn-off 47.4 us, gate fall 55.6 us to half and 79.4 us to a tenth
+       from the body-diode level, against 100 us. The crossings are in the
+       design notes, section 6. Recorded outside CI.
+   * - DR13
+     - A reversed trim bus ends on 7 or 15 units and fails no sample at tt
+       or ss_cold, so the planted fault could escape.
+     - serious
+     - The fault is an inverted bus: the five T1 drivers in hosvane.spice
+       written as kit inverters.
+     - The [[fault]] entry of signoff/hosvane.toml on offset_trimmed: caught at every corner. Code 1 ends at 0 or 31
+       and the held offset is 8.0 to 13.3 mV in all 30 samples.
+   * - DR14
+     - The sequencer's flops were never reset in the measurement process, so
+       its outputs sat at 0.45 V and the kit buffers drew 0.58 to 0.98 uA
+       from VOUT at ff_hot.
+     - serious
+     - RST_N is driven low at 5 us in every run that holds the logic, a run
+       fails where a logic output sits at the unknown level, and the harvest
+       bench prints leak_ua.
+     - harvest at ff_hot on the schematic: leak_ua from 0.61 to 1.07 uA down
+       to 0.059 uA, worst eta from 90.5 to 94.9 %, eta_light from 79.1 to
+       86.9 %. What is left is the core's own off-state current at 70 C
+       (0.046 to 0.063 uA in harvest_core.sp, with no logic), over the
+       0.01 uA budget and of no consequence to any row. On the extracted core: 0.0002 uA at tt,
+       0.0001 uA at ss_cold, 0.055 uA at ff_hot, worst eta 94.9 % and
+       eta_light 87.0 % at ff_hot.
+   * - DR15
+     - The planted switch-width slip gives fingers below the kit's smallest
+       width, so ngspice stops, and a crash is no catch.
+     - blocking
+     - A length slip (15 for 0.15 um) in hv_nsw and its layout, on
+       function_tt, with the model's figure recorded.
+     - Not built yet: it needs the model, and stands on the pending list.
+   * - DR16
+     - The planned model loads the balance with 8 fP Q from a formula that
+       overstates Q 2.5 to 3.3 times, which puts it 3.1 to 4.9 points under
+       the transistors.
+     - blocking
+     - 4 fP Q in the balance and 2 fP Q in the input power, with Q from a
+       turn-off simulation, and Ron and Icmp at the solved VOUT.
+     - Not built yet: model_eta stands on the pending list.
 
 3. Runs named above
 ===================
 
-The rows above come from ``signoff run signoff/hosvane.toml`` on the
-schematic of the leaf cells, with the SPICE core and top above them.
-The block cases were run once outside CI with ``benches/blocks/run_cmp.sh``
-(comparator) and ``make harvest-core`` (core at one corner) on the schematic.
-The corner files of those block runs put the kit's process section and the
-passive corner together. The harvest_core.sp cases of DR10 used the plain ff
-section with nominal passives.
-
+The status of DR1 to DR10 comes from ``signoff run signoff/hosvane.toml`` on
+the schematic of the leaf cells, with the SPICE core and top above them, as
+it stood before the core was drawn. The status of DR11 to DR14 comes from
+``.ci/run`` on a clean clone of commit c2c3c16, in which every row is
+simulated on the extracted layout of hv_core, and from the block and
+schematic runs that doc/design_notes.md names. The block cases were run once
+outside CI with ``benches/blocks/run_cmp.sh`` (comparator) and
+``make harvest-core`` (core at one corner) on the schematic. The corner files
+of those block runs put the kit's process section and the passive corner
+together. The harvest_core.sp cases of DR10 used the plain ff section with
+nominal passives.

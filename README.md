@@ -22,26 +22,32 @@ The bridge, the comparators and the sequencer are arranged as follows.
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/hosvane.toml` on the schematic of the leaf cells (hv_pair, hv_nsw, hv_cmp) with the SPICE core and top above them, simulated with junction areas and estimated wire loads. No layout is drawn yet, so no figure comes from an extracted layout, and the model is not written yet. Rows with samples give the worst of their fixed-seed mismatch samples, each trimmed by the sequencer at 27 C and 0.9 V.
+The figures below come from `signoff run signoff/hosvane.toml` in `.ci/run` on a clean clone of commit c2c3c16 (27 minutes on 8 cores). Every row is simulated on the extracted layout of hv_core, drawn by layout/hv_core.tcl, with the kit's buffers extracted from the kit's own layout and the sequencer in Icarus. Rows with samples give the worst of their fixed-seed mismatch samples, each trimmed by the sequencer at 27 C and 0.9 V. The model is not written yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Samples |
 |---|---|---|---|---|---|
-| Power efficiency, IP = 150 uA, ILoad = 20 uA | ≥ 75 % | 96.2 % | 95.3 % | 90.5 % | 5 |
-| Voltage efficiency | ≥ 90 % | 97.9 % | 95.6 % | 98.0 % | 5 |
-| Mean VOUT (function) | ≥ 0.6 V | 0.919 V | 0.805 V | 1.023 V | 5 |
-| Mean VOUT at typical, nominal devices (function_tt) | ≥ 0.8 V | 0.920 V | | | nominal |
+| Power efficiency, IP = 150 uA, ILoad = 20 uA (eta) | ≥ 75 % | 96.7 % | 95.2 % | 94.9 % | 5 |
+| Voltage efficiency (veff) | ≥ 90 % | 97.9 % | 95.5 % | 98.1 % | 5 |
+| Mean VOUT (function) | ≥ 0.6 V | 0.922 V | 0.805 V | 1.036 V | 5 |
+| Mean VOUT at typical, nominal devices (function_tt) | ≥ 0.8 V | 0.923 V | | | nominal |
 | Extra gate edges (stability) | 0 | 0 | 0 | 0 | 5 |
-| Comparator current, both | ≤ 2 uA | 0.49 uA | | | 5 |
-| Offset after trim, held over 0.6 to 1.2 V and 0 to 70 C | ≤ 3 mV | 2.36 mV | 2.47 mV | 2.58 mV | 10 |
-| Untrimmed offset sigma at mid code, comparator 1 and 2 | printed | 1.00 and 1.32 mV | | | 10 |
-| Start-up to 0.8 V, ILoad = 2 uA | ≤ 100 ms | 17.2 ms | 26.8 ms | 14.2 ms | nominal |
-| Comparators driving both gates from VOUT = 0 | ≤ 100 ms | 3.5 ms | 3.9 ms | 3.4 ms | nominal |
-| Model against transistors | ≤ 3 pts | not built | not built | not built | |
-| Stretch: power efficiency, IP = 110 uA, ILoad = 5 uA | ≥ 75 % | 92.7 % | 94.8 % | 79.1 % | nominal |
+| Comparator current, both (icmp) | ≤ 2 uA | 0.50 uA | | | 5 |
+| Offset after trim, held over 0.6 to 1.2 V and 0 to 70 C (offset_trimmed) | ≤ 3 mV | 1.58 mV | 2.15 mV | 1.81 mV | 10 |
+| Untrimmed offset sigma at mid code, comparator 1 and 2 | printed | 0.87 and 1.03 mV | | | 10 |
+| Start-up to 0.8 V, ILoad = 2 uA (startup) | ≤ 100 ms | 17.2 ms | 26.8 ms | 14.2 ms | nominal |
+| Comparators driving both gates from VOUT = 0 (selfbias_start) | ≤ 100 ms | 3.5 ms | 3.9 ms | 3.4 ms | nominal |
+| Model against transistors (model_eta) | ≤ 3 pts | not built | not built | not built | |
+| Stretch: power efficiency, IP = 110 uA, ILoad = 5 uA (eta_light) | ≥ 75 % | 93.3 % | 94.8 % | 87.0 % | nominal |
 
-The forced supply draws 0.73 to 1.04 uA during the trim search over all corners and samples. The sequencer's bench, reset test and flow, the model, the drawn core and the planted faults are not built yet and stand in signoff/pending, which CI prints.
+The core is 750.64 x 95.46 um (hv_core.area_um2 = 71604 um2), with 424 extracted MOSFETs and 4.0 pF of wiring capacitance. The forced supply draws 0.53 to 1.05 uA over all corners and samples during the trim search, and the current drawn from VOUT other than the load and the comparators (leak_ua) is 0.0002 uA at tt, 0.0001 uA at ss_cold and 0.055 uA at ff_hot, where the core's own off-state current at 70 C remains. `signoff run signoff/hv_core.toml` ends SIGNOFF PASS: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match, and core_function on the extracted core alone (mean VOUT 0.923, 0.806 and 1.036 V at tt, ss_cold and ff_hot, nominal devices). The planted faults of the trim bus (offset_trimmed, held offsets of 8.0 to 13.3 mV in all 30 samples) and of the layout (LVS) are caught. The sequencer's bench, reset test and flow, the model and its two faults stand in signoff/pending, which CI prints, with one unmet crossing (VOUT at 0.6 V and ss, 0 C under a heavy load).
 
-## 3. Tools
+## 3. Layout
+
+hv_core places the bridge pair between the two comparators, each switch under its own comparator with REF as a Kelvin tap on the switch's source. Each comparator's input pair is one common-centroid array of 5 x 1 um units with dummies, in which every trim segment is centred on the array's middle unit, and the PMOS mirror is interdigitated with dummies. The picture doc/hv_core_layout.png is made by `make layout-png` from the built GDS.
+
+![hv_core](doc/hv_core_layout.png)
+
+## 4. Tools
 
 The project needs the following tools on the path. signoff is the sign-off tool, and only its verdict SIGNOFF PASS counts as signed off.
 
@@ -51,23 +57,19 @@ The project needs the following tools on the path. signoff is the sign-off tool,
 | Icarus Verilog | the sequencer, inside ngspice |
 | Yosys with read_slang | synthesis check of the sequencer (`make rtl`), which fails on a latch |
 | xschem | leaf netlists |
-| SKY130 PDK at $PDK_ROOT | models and standard cells |
+| Magic | the drawn core (`make layout`) and its extraction |
+| Netgen | LVS, inside signoff |
+| KLayout | DRC, inside signoff, and the layout picture |
+| SKY130 PDK at $PDK_ROOT | models, device generators and standard cells |
 | signoff | sign-off |
-| Python 3 with pytest and numpy | bench scripts and tests |
+| Python 3 with pytest and numpy (from PyPI) | bench scripts and tests |
 
-## 4. Use
+## 5. Use
 
-On a fresh machine, install the Python packages and build everything from source:
-
-```
-python3 -m pip install pytest numpy
-make all
-```
-
-The main job trims both comparators with the sequencer and then harvests at the typical corner:
+On a fresh clone, the main job builds the netlists, the sequencer and the drawn core from source, trims both comparators with the sequencer and harvests at the typical corner:
 
 ```
-signoff sim signoff/hosvane.toml harvest --corner tt
+make harvest
 ```
 
 The tests run with one command, which ends with a line `tests: N passed, N failed`:
@@ -75,5 +77,17 @@ The tests run with one command, which ends with a line `tests: N passed, N faile
 ```
 make test
 ```
+
+Each bench has a target at CORNER (tt, ss_cold or ff_hot, default tt), run through `signoff sim`, as listed below.
+
+| Target | Runs |
+|---|---|
+| `make harvest` | trim, then harvest at IP = 150 uA, ILoad = 20 uA, and the light point |
+| `make offset` | trim, then the held offset over 0.6 to 1.2 V and 0 to 70 C |
+| `make startup` | start-up from VOUT = 0 |
+| `make core` | the drawn core alone (signoff/hv_core.toml) |
+| `make offset-mc` | the offset bench at tt over 30 samples, too long for CI |
+| `make layout` | the drawn core, in build/layout |
+| `make crossings` | the block benches at the crossings of the corner ranges, outside CI |
 
 Continuous integration runs `.ci/run`, which builds from source, runs `signoff run` on every configuration in signoff/ and then the tests.

@@ -27,6 +27,7 @@ Each design failure met while building the rectifier is kept here with its cause
 | `option temp` given before `reset` was lost | `reset` restores the deck's own temperature | set after `reset` or before the analysis, and the runner checks every "TEMP =" in the log |
 | CODE1, CODE2 and DONE sat at 0.45 V in every measurement process and in the start-up deck, and the kit buffers driving them drew 0.61 to 1.07 uA from VOUT at ff_hot | RST_N was held low from time zero, which gives Icarus no falling edge, so the flops were never reset and the output bridge held their unknown state at out_undef | RST_N starts at the logic level and a reset driver pulls it low at 5 us, as a level reset in silicon would act once the logic runs, and a run fails where any logic output stays at the unknown level |
 | With RST_N pulled low through 100 kOhm, ngspice stopped with "time reversal in Icarus Shim VPI" | the slow RC edge crossed the input threshold on a time step that was then rejected, and d_cosim cannot go back in time | the reset driver has 1 kOhm into 1 pF and a 100 ns edge, as the tester's pins |
+| Two of 5 ff_hot harvest samples, and the nominal ff_hot run in a copy with the 2-unit late segment, stopped on "timestep too small" at 20 ns | the logic's first outputs come one co-simulation delay (20 ns) after time zero, and with no time point there they were scheduled in the past | the reset driver's waveform has a corner at 20 ns, so ngspice steps there, and every sample runs |
 
 ## 3. Comparator
 
@@ -44,7 +45,7 @@ Each design failure met while building the rectifier is kept here with its cause
 
 ## 4. Budgets and limits
 
-Every binding row of the specification is met on the schematic in the run of `signoff run signoff/hosvane.toml` that the README quotes, so no attempt at a missed limit is recorded yet. The following budgets of the architecture are missed, and none of them is a limit of the specification.
+Every binding row of the specification that is built is met on the extracted core in the run that the README quotes (section 10), so no attempt at a missed limit is recorded yet. The following budgets of the architecture are missed, and none of them is a limit of the specification.
 
 | Budget | Figure | Run |
 |---|---|---|
@@ -55,6 +56,7 @@ Every binding row of the specification is met on the schematic in the run of `si
 | Untrimmed sigma at most 1.2 mV | 1.00 mV (comparator 1), 1.32 mV (comparator 2), 10 samples, late segment at 4 units | offset bench under signoff, tt |
 | Current from VOUT other than load and comparators at most 0.01 uA at every corner | 0.053 to 0.055 uA at ff_hot over 5 samples and 0.037 uA at the light point, with the logic reset. The core alone draws 0.042 to 0.058 uA at ff, 70 C | harvest bench at ff_hot, harvest_core.sp at the crossings |
 | Switch on-resistance at most 150 Ohm and drop at most 20 mV at ss_cold | 11.7 kOhm and 140 mV with a 0.6 V gate at ss, 0 C | bridge_ron.sp at the crossings |
+| Held offset at most 2 mV at every corner, extracted | 2.15 mV at ss_cold, worst of 10 samples (1.58 mV at tt, 1.81 mV at ff_hot) | `.ci/run`, commit c2c3c16 |
 | Trim step sigma at most half an LSB | 0.45 and 0.55 LSB in two sets of 10 samples | cmp_offset_mm.sp, tt |
 
 With nfet_01v8 the switch's on-resistance changes by 0.44 times from tt to ff_hot and rises steeply at ss_cold, so the three on-resistance budgets cannot all hold with one width. The width was set for 90 to 100 Ohm at tt. A held offset of +3 mV at ff_hot with this width still gave 86.8 % efficiency in a development run, a scratch copy of harvest_core.sp with a 3 mV source in series with REF and an earlier version of the comparator, which is not kept.
@@ -142,9 +144,75 @@ The bottom of the supply range at ss, 0 C is not held. With a 0.6 V gate the nfe
 | Codes found, comparator 1 and 2 | 11 to 20, 12 to 20 |
 | Forced supply current during the search | 0.71 to 0.76 uA |
 
-## 8. Runs
+## 8. Late segment
 
-The figures of sections 3 and 5 to 7 come from the runs below, all on the schematic of the leaf cells with the SPICE core and top above them. None comes from an extracted layout. The runs with the late segment at 2 units were made with the pair at nf = 6 and with the kit generator's junction areas in hv_pair and hv_nsw.
+The harvest-only late segment (MNSE with its switch MWE) was run at 4, 2 and 0 units with `signoff sim signoff/hosvane.toml harvest offset --corner tt,ff_hot --samples 5`, on the schematic with the earlier pair (nf = 30) and the field deck before the reset of section 5. Each size ran in its own copy of the project, in which only MNSE and MWE differed in the leaf netlist. The following table gives the worst of the 5 trimmed samples at each corner.
+
+| Late segment | Held offset, tt | Held offset, ff_hot | eta, tt | eta, ff_hot | Extra edges | Returned charge per cycle, tt |
+|---|---|---|---|---|---|---|
+| 4 units (20 um) | 2.25 mV | 2.32 mV | 96.19 % | 90.49 % | 0 | 0.28 to 0.70 nC |
+| 2 units (10 um) | 1.24 mV | 1.54 mV | 96.83 % | 90.52 % | 0 | 0.003 to 0.067 nC |
+| 0 units | 1.56 mV | 2.83 mV | 96.89 % | 90.66 % | 0 | 0.002 to 0.003 nC |
+
+With no segment the held offset runs early at ff_hot, by up to 2.83 mV, because the drift to 70 C is negative there. With 4 units every sample ends late. Two units centre the held offset at both corners, which gives the offset row the most margin, with no extra gate edge and no loss of efficiency, so the segment is 2 units (W = 10 um, nf = 2) and MWE is 1 um wide. In the 2-unit copy the nominal ff_hot harvest run stopped on "timestep too small" at 20 ns, which section 2 traces to the logic's first outputs and mends.
+
+## 9. Layout and extraction
+
+hv_core is drawn by layout/hv_core.tcl (`make layout`) with the kit's device generators. The comparator pair is one array of three rows with a dummy at each row end, in which every unit (W = 5 um, L = 1 um) is its own device with diffusions of its own. The map below gives the late segment at 2 units (B MNRB, F MNR16, D MNSB, H MNS16, 8 4 2 1 MNS8 to MNS1, E MNSE, x dummy).
+
+```
+xBDHBDFBDBDHBDFBDBDHBDBDFBDHBDBDFBDHBDBDFBDHBDx
+xxxx8FDBH48FDBE28H4FDB818BDF4H82EBDF84HBDF8xxxx
+xDBHDBFDBDBHDBFDBDBHDBFDBDBHDBDBFDBHDBDBFDBHDBx
+```
+
+The script prints each group's centroid, and every group (the nine drain groups and both sides) lies exactly on the centre unit, MNS1. The PMOS mirror is one row of 16 fingers in the order AABBBBAAAABBBBAA with a dummy at each end, so MPR and MPS share one centroid. The two resistor strings are interleaved bars. The generator's resistor extracts as res_high_po_0p35, so the schematic uses that device, which moved the offset at code 16 from 1.64150 to 1.64147 mV (cmp_offset.sp at tt). The bridge pair is one row of eight units, ABBAABBA, and each switch sits under its own comparator with REF as a Kelvin tap on its source and SENSE on its drain route.
+
+| Item | Figure | Run |
+|---|---|---|
+| Core outline | 750.64 x 95.46 um, 71604 um2 | `signoff run signoff/hv_core.toml` |
+| Comparator outline | 334.5 x 65.5 um, 22275 um2 | scratch configuration on hv_cmp alone |
+| Extracted devices | 424 MOSFETs, 32 resistors | `signoff extract signoff/hv_core.toml` |
+| Wiring capacitance | 4.0 pF | `signoff run signoff/hv_core.toml` |
+| Comparator offset at code 16, tt | 0.674 mV extracted, 0.696 mV schematic | benches/blocks/cmp_offset.sp on each netlist |
+| Trim LSB, tt | 0.494 mV extracted, 0.498 mV schematic | the same |
+
+The following failures were met while drawing the core.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| All devices of a cell stacked at the origin (2090 DRC errors in the pair) | the kit's generators draw at the origin of the edit cell, whatever the box | each device is drawn at an empty origin and moved, and each pair unit is a cell of its own placed eight times |
+| 2014 via.5a errors on the pair's strips | a via1 is wider than the generator's 0.23 um source and drain strips | metal1 is widened under each cut |
+| 8 met3.2 errors | two metal3 drops ended short of their via3 | the drops run over the vias |
+| 13 met1.2 errors in the comparator | the resistor ring's VSS tie crossed a jumper of RREF | the tie moved to the ring's lower-left corner |
+| Magic crashed when DRC ran in the session that drew the comparator | not traced | DRC runs in a fresh session on the saved cell |
+| LVS found a 20 um late segment against 10 um | the layout still drew 4 units after the schematic moved to 2 | the array takes the late segment's size as a parameter |
+| An extracted core run took 75 to 86 s against 7 s on the schematic | the extraction gives every finger its own device, and the pair had 240 fingers of 10 um | pair fingers of 50 um (nf = 6): 424 MOSFETs instead of 616 and 53 s a run, with the pair's drop at tt going from 4.08 to 4.21 mV (bridge_pdrop.sp) |
+
+## 10. Sign-off on the extracted core
+
+The whole rectifier was signed off with every row simulated on the extracted layout of hv_core and on the kit's buffers extracted from the kit's layout, in `.ci/run` on a clean clone of commit c2c3c16 with an empty HOME (1637 s on 8 cores). `signoff run signoff/hosvane.toml` ended SIGNOFF OPEN, with every built row met and the trim-bus fault caught, and `signoff run signoff/hv_core.toml` ended SIGNOFF PASS. The following table compares the worst sample of each row with the schematic figures of the first sign-off run.
+
+| Row | Schematic, first run | Extracted, tt | Extracted, ss_cold | Extracted, ff_hot |
+|---|---|---|---|---|
+| eta (limit 75 %) | 90.5 % at ff_hot | 96.7 % | 95.2 % | 94.9 % |
+| veff (limit 90 %) | 95.6 % at ss_cold | 97.9 % | 95.5 % | 98.1 % |
+| function (limit 0.6 V) | 0.805 V at ss_cold | 0.922 V | 0.805 V | 1.036 V |
+| stability (limit 0) | 0 | 0 | 0 | 0 |
+| icmp (limit 2 uA) | 0.49 uA | 0.50 uA | | |
+| offset_trimmed (limit 3 mV) | 2.58 mV at ff_hot | 1.58 mV | 2.15 mV | 1.81 mV |
+| Untrimmed sigma, comparator 1 and 2 | 1.00 and 1.32 mV | 0.87 and 1.03 mV | | |
+| startup (limit 100 ms) | 26.8 ms at ss_cold | 17.2 ms | 26.8 ms | 14.2 ms |
+| eta_light (stretch, 75 %) | 79.1 % at ff_hot | 93.3 % | 94.8 % | 87.0 % |
+| leak_ua | 0.58 to 0.98 uA at ff_hot | 0.0002 uA | 0.0001 uA | 0.055 uA |
+
+The gains at ff_hot come from the field reset of section 5, and the held offset from the 2-unit late segment of section 8. The trim-bus fault drove code 1 to 0 or 31 in every sample, with held offsets of 8.0 to 13.3 mV.
+
+The first extracted harvest run, with the pair still at 240 fingers, took about 184 s a sample against 46 s on the schematic (`signoff sim signoff/hosvane.toml harvest --corner tt -j 5`, 7 runs in 357 s). With the pair at nf = 6, the spec check of the CI run took 968 s and the fault 570 s on 8 cores.
+
+## 11. Runs
+
+The figures of sections 3 and 5 to 8 come from the runs below, all on the schematic of the leaf cells with the SPICE core and top above them. Sections 9 and 10 give their own runs, on the extracted core where they say so. The runs with the late segment at 2 units were made with the pair at nf = 6 and with the kit generator's junction areas in hv_pair and hv_nsw.
 
 | Run | Command | Schematic |
 |---|---|---|
