@@ -52,14 +52,20 @@ endef
 # Switch and pair
 # ------------------------------------------------------------------------------
 
+# Switch Ron and pair drop at corner $(1), gate and output at the corner's vdd.
+# The logs are named, because the same folder holds the harvest-level ones.
+define bridge_blocks
+	$(call corner_deck,benches/blocks/bridge_ron.sp,$(1),$(BRIDGE_RUN)/blocks_$(1))
+	$(call corner_deck,benches/blocks/bridge_pdrop.sp,$(1),$(BRIDGE_RUN)/blocks_$(1))
+	cd $(BRIDGE_RUN)/blocks_$(1) && ngspice -b bridge_ron.sp > bridge_ron.log 2>&1
+	cd $(BRIDGE_RUN)/blocks_$(1) && ngspice -b bridge_pdrop.sp > bridge_pdrop.log 2>&1
+	@cd $(BRIDGE_RUN)/blocks_$(1) && grep -h "^[a-z_]* = " bridge_ron.log bridge_pdrop.log | sed "s/^/$(1) at vdd: /"
+endef
+
 # Switch Ron and pair drop at every corner, run once outside CI
 bridge-blocks: bridge-blocks-tt bridge-blocks-ss_cold bridge-blocks-ff_hot
 bridge-blocks-%: $(BRIDGE_LEAVES)
-	$(call corner_deck,benches/blocks/bridge_ron.sp,$*,$(BRIDGE_RUN)/blocks_$*)
-	$(call corner_deck,benches/blocks/bridge_pdrop.sp,$*,$(BRIDGE_RUN)/blocks_$*)
-	cd $(BRIDGE_RUN)/blocks_$* && ngspice -b bridge_ron.sp > bridge_ron.log 2>&1
-	cd $(BRIDGE_RUN)/blocks_$* && ngspice -b bridge_pdrop.sp > bridge_pdrop.log 2>&1
-	@grep -h "^[a-z_]* = " $(BRIDGE_RUN)/blocks_$*/bridge_*.log | sed "s/^/$* at vdd: /"
+	$(call bridge_blocks,$*)
 	@cd $(BRIDGE_RUN)/blocks_$* && for deck in bridge_ron bridge_pdrop; do \
 	    sed "s/^\.end\$$/.param vgate=$(VHARVEST_$*) vout=$(VHARVEST_$*)\n.end/" $$deck.sp \
 	        > $${deck}_harvest.sp && \
@@ -111,11 +117,7 @@ startup-core: $(BRIDGE_LEAVES) $(BUILD)/hv_core_schematic.spice $(BUILD)/hv_trim
 # corners at once.
 crossings: $(CROSSINGS:%=crossing-%)
 crossing-%: $(BRIDGE_LEAVES)
-	$(call corner_deck,benches/blocks/bridge_ron.sp,$*,$(BRIDGE_RUN)/blocks_$*)
-	$(call corner_deck,benches/blocks/bridge_pdrop.sp,$*,$(BRIDGE_RUN)/blocks_$*)
-	cd $(BRIDGE_RUN)/blocks_$* && ngspice -b bridge_ron.sp > bridge_ron.log 2>&1
-	cd $(BRIDGE_RUN)/blocks_$* && ngspice -b bridge_pdrop.sp > bridge_pdrop.log 2>&1
-	@grep -h "^[a-z_]* = " $(BRIDGE_RUN)/blocks_$*/bridge_*.log | sed "s/^/$* at vdd: /"
+	$(call bridge_blocks,$*)
 	RUN_DIR=$(abspath $(BRIDGE_RUN)) bash benches/blocks/run_cmp.sh turnoff $*
 	RUN_DIR=$(abspath $(BRIDGE_RUN)) bash benches/blocks/run_cmp.sh offset $*
 	$(call harvest_core,$*)
