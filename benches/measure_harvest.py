@@ -180,6 +180,8 @@ def measure(data, iload, start_cycle, end_cycle, cout, frequency=200.0):
         "qrev_nc": 1e9 * q_reverse / cycles,
         "de_out_nj": 1e9 * 0.5 * cout * (v_last ** 2 - v_first ** 2),
         "leak_ua": 1e6 * q_leak / span,
+        "pin_uw": 1e6 * forward,
+        "ifwd_ua": 1e6 * q_forward / span,
     }
 
 

@@ -674,38 +674,49 @@ proc device {kind parameters} {
 # Switch: nfet_01v8 W = 34 um as 4 fingers of 8.5 um
 # ------------------------------------------------------------------------------
 
-# Strips at 0.48 um pitch, sources on the even strips. Gate contacts
-# alternate top and bottom because L is under the kit's 0.26 um, so both
-# contact rows are strapped and joined by a bar outside the guard ring.
+set switch_l 0.15
+
+# Strips at the generator's pitch, sources on the even strips. Below the
+# kit's 0.26 um the gate contacts alternate top and bottom, so both contact
+# rows are strapped and joined by a bar outside the guard ring. The pitch
+# and the ring are read from the drawn device, so that the wiring follows L.
 proc hv_nsw_draw {} {
-    global port_index
+    global port_index switch_l switch_half
     set port_index 0
     load hv_nsw
-    device nfet_01v8 {w 8.5 l 0.15 nf 4 viagr 100}
+    device nfet_01v8 [list w 8.5 l $switch_l nf 4 viagr 100]
+    select top cell
+    set switch_half [expr {[lindex [select bbox] 2] / 200.0}]
+    set pitch [expr {($switch_half - 0.835) / 2.0}]
+    set band [expr {2.0 * $pitch + 0.14}]
 
     # Drains up, sources and ring down, each on its own metal2 band
     for {set strip 0} {$strip <= 4} {incr strip} {
-        set x [expr {-0.96 + 0.48 * $strip}]
+        set x [expr {($strip - 2) * $pitch}]
         if {$strip % 2} {
             strip_via $x 0.5 4.05
         } else {
             strip_via $x -4.05 -0.5
         }
     }
-    rect metal2 -1.1  0.4  1.1   4.15
-    rect metal2 -1.1 -4.15 1.85 -0.4
-    rect metal1  1.40 -4.15 1.66 -0.4
-    rect via1    1.40 -4.05 1.66 -0.5
+    set ring_x0 [expr {$switch_half - 0.395}]
+    set ring_x1 [expr {$switch_half - 0.135}]
+    rect metal2 -$band  0.4  $band  4.15
+    rect metal2 -$band -4.15 [expr {$switch_half + 0.055}] -0.4
+    rect metal1 $ring_x0 -4.15 $ring_x1 -0.4
+    rect via1   $ring_x0 -4.05 $ring_x1 -0.5
 
-    # Gate straps
-    rect metal1 -2.3  4.41  0.865  4.64
-    rect metal1 -2.3 -4.64  0.385 -4.41
-    rect metal1 -2.3 -4.64 -2.0    4.64
+    # Gate straps to the last contact of each row, and the bar outside the ring
+    set bar_x0 [expr {-$switch_half - 0.505}]
+    set bar_x1 [expr {-$switch_half - 0.205}]
+    rect metal1 $bar_x0  4.41  [expr {1.5 * $pitch + 0.145}]  4.64
+    rect metal1 $bar_x0 -4.64  [expr {0.5 * $pitch + 0.145}] -4.41
+    rect metal1 $bar_x0 -4.64 $bar_x1 4.64
 
-    pin D metal2 -1.1  0.4  1.1   4.15
-    pin G metal1 -2.3 -4.64 -2.0  4.64
-    pin S metal2 -1.1 -4.15 1.85 -0.4
-    pin B metal1  1.40 -4.15 1.66 -0.4
+    pin D metal2 -$band 0.4 $band 4.15
+    pin G metal1 $bar_x0 -4.64 $bar_x1 4.64
+    pin S metal2 -$band -4.15 [expr {$switch_half + 0.055}] -0.4
+    pin B metal1 $ring_x0 -4.15 $ring_x1 -0.4
     save hv_nsw
 }
 
@@ -929,9 +940,10 @@ foreach side {-1 1} bar [list $vp_bar $vn_bar] {
     set gate_y [expr {$y + 7.5}]
     set d [drop $side GATE $gate_y]
     landing $side via2 $d $gate_y
-    side_rect $side metal2 [expr {$d - 0.2}] [expr {$gate_y - 0.2}] [expr {$c + 2.35}] [expr {$gate_y + 0.2}]
-    side_rect $side metal1 [expr {$c + 2.0}] [expr {$y + 4.5}] [expr {$c + 2.3}] [expr {$gate_y + 0.2}]
-    landing $side via1 [expr {$c + 2.15}] $gate_y
+    set bar [expr {$c + $switch_half + 0.355}]
+    side_rect $side metal2 [expr {$d - 0.2}] [expr {$gate_y - 0.2}] [expr {$bar + 0.2}] [expr {$gate_y + 0.2}]
+    side_rect $side metal1 [expr {$bar - 0.15}] [expr {$y + 4.5}] [expr {$bar + 0.15}] [expr {$gate_y + 0.2}]
+    landing $side via1 $bar $gate_y
 
     # Comparator supplies, VDDC joined across the axis on metal4
     set d [drop $side VSS [expr {$strap_high - 2.0}]]

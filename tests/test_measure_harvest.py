@@ -118,6 +118,8 @@ def test_known_sine(capsys):
     assert figures["extra_edges"] == 0
     assert figures["qrev_nc"] == pytest.approx(0.0, abs=1e-6)
     assert figures["de_out_nj"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["pin_uw"] == pytest.approx(1e6 * p_in, rel=1e-3)
+    assert figures["ifwd_ua"] == pytest.approx(1e6 * 2.0 * IPEAK / math.pi, rel=1e-3)
 
 
 def reverse_case():
@@ -135,7 +137,7 @@ def reverse_case():
 
 
 def test_reverse_current_counts_forward_power_only(capsys):
-    i0, forward, net, q_back, _ = reverse_case()
+    i0, forward, net, q_back, q_ahead = reverse_case()
     time = uneven_time()
     current = IPEAK * np.sin(OMEGA * time) - i0
     figures = run_main(write_case("reverse", time, base_signals(time, current=current)), capsys)
@@ -146,6 +148,8 @@ def test_reverse_current_counts_forward_power_only(capsys):
     assert figures["eta_pct"] == pytest.approx(eta_forward, rel=1e-3)
     assert figures["qrev_nc"] == pytest.approx(1e9 * q_back, rel=1e-3)
     assert figures["qrev_nc"] == pytest.approx(21.762, rel=1e-3)
+    assert figures["pin_uw"] == pytest.approx(1e6 * forward, rel=1e-3)
+    assert figures["ifwd_ua"] == pytest.approx(1e6 * FREQ * q_ahead, rel=1e-3)
 
 
 def test_forward_and_reverse_swapped(capsys):
