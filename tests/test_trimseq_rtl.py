@@ -25,3 +25,11 @@ def test_trim_low_follows_straps_from_any_state(tmp_path):
                                 tmp_path)
     assert cases == 4000
     assert failures == 0
+
+
+def test_comparator_model_table_and_vote_flip(tmp_path):
+    cases, failures = run_bench("tb_cmp_model",
+                                [ROOT / "tests/rtl/hv_cmp_model.sv", ROOT / "tests/rtl/tb_cmp_model.sv"],
+                                tmp_path)
+    assert cases == 614
+    assert failures == 0
