@@ -81,23 +81,30 @@ wrdata harvest.txt vp vn vout i_in i_vddc gn1 gn2
 # Run
 # ------------------------------------------------------------------------------
 
-def main():
-    env = session.environment()
-    ip_peak = (env.ip or IP_DEFAULT) * env.ipscale
-    iload = env.iload or ILOAD_DEFAULT
-
-    trimmed = session.trim(env)
-    session.measure(env, trimmed, "harvest", bench(ip_peak, iload), analysis())
-
-    data = measure_harvest.load_waveform(env.run_dir / "harvest.txt")
+def run(env, trimmed, ip_peak, iload, name="harvest"):
+    """Harvest with the trimmed codes; figures of the window in steady state."""
+    analysis_lines = analysis().replace("wrdata harvest.txt", f"wrdata {name}.txt")
+    session.measure(env, trimmed, name, bench(ip_peak, iload), analysis_lines)
+    data = measure_harvest.load_waveform(env.run_dir / f"{name}.txt")
     figures = measure_harvest.measure(data, iload, *WINDOW, COUT, FREQUENCY)
 
     # Efficiency holds only in steady state
     load_nj = 1e9 * iload * figures["vout_v"] * (WINDOW[1] - WINDOW[0]) / FREQUENCY
     if abs(figures["de_out_nj"]) > SETTLED * load_nj:
         raise session.SimulationError(
-            f"the output is still settling: its stored energy changed by {figures['de_out_nj']:.3g} nJ "
-            f"in the window, over {100 * SETTLED:g} % of the load's {load_nj:.3g} nJ")
+            f"{name}: the output is still settling: its stored energy changed by "
+            f"{figures['de_out_nj']:.3g} nJ in the window, over {100 * SETTLED:g} % of the "
+            f"load's {load_nj:.3g} nJ")
+    return figures
+
+
+def main():
+    env = session.environment()
+    ip_peak = (env.ip or IP_DEFAULT) * env.ipscale
+    iload = env.iload or ILOAD_DEFAULT
+
+    trimmed = session.trim(env)
+    figures = run(env, trimmed, ip_peak, iload)
 
     for name in ("code1", "code2"):
         print(f"{name} = {trimmed[name]}")

@@ -5,6 +5,7 @@
 
 import argparse
 import math
+from concurrent.futures import ThreadPoolExecutor
 import os
 import re
 import subprocess
@@ -57,10 +58,13 @@ TRIANGLE_RATE = 1.0         # V/s
 # ------------------------------------------------------------------------------
 
 def forced_output(vout):
+    """Forced output through 10 Ohm of tester wiring. With 1 Ohm, the forced
+    cycle at ff_hot and 1.05 V stopped on "timestep too small" at the field
+    reset, under signoff's ngspice settings."""
     return f"""
-* Forced output through 1 Ohm of tester wiring
+* Forced output
 Vforce  force 0 {vout:g}
-Rforce  force vout 1
+Rforce  force vout 10
 Cout    vout 0 1u
 """
 
@@ -73,7 +77,7 @@ def drop_bench(vout):
     return forced_output(vout) + f"""
 * Bridge current, and a small capacitance and RP to hold VP - VN defined
 Ibridge vn vp_t pwl(0 {CURRENTS[0]:g} {ramp})
-Cp      vp_t vn 1n
+Cp      vp_t vn 10p
 Rp      vp_t vn 100Meg
 Vin     vp_t vp 0
 """
@@ -114,7 +118,7 @@ def cycle_analysis(name):
     start, end = (cycle / FREQUENCY for cycle in CYCLE_WINDOW)
     return f"""
 save v(vp) v(vn) v(vout) i(vin) i(vddc) i(vforce) v(xdut.xcore.gn1) v(xdut.xcore.gn2)
-tran 1u {end:g} 0 5u
+tran 2u {end:g} 0 5u
 meas tran iforce_mean avg i(vforce) from={start:g} to={end:g}
 set wr_singlescale
 set wr_vecnames
@@ -161,8 +165,8 @@ meas tran v_on find v(vn) when v(xdut.xcore.gn2)={half:g} rise=1 from={1e-3 + ra
 # Block figures
 # ------------------------------------------------------------------------------
 
-def drop_figures(env, trimmed, index, vout):
-    values = session.measure(env, trimmed, f"drop_{index}", drop_bench(vout), drop_analysis(),
+def drop_figures(env, trimmed, name, vout):
+    values = session.measure(env, trimmed, name, drop_bench(vout), drop_analysis(),
                              expect=drop_expect())
     rows = []
     for point, current in enumerate(CURRENTS):
@@ -177,13 +181,12 @@ def drop_figures(env, trimmed, index, vout):
     for row in rows:
         if not math.isclose(row["i_in"], row["current"], rel_tol=0.02):
             raise session.SimulationError(
-                f"drop_{index}: bridge current {row['i_in']:.4g} A where {row['current']:.4g} A is driven")
+                f"{name}: bridge current {row['i_in']:.4g} A where {row['current']:.4g} A is driven")
     ron = np.interp(RON_CURRENT, CURRENTS, [row["vds"] for row in rows]) / RON_CURRENT
     return {"rows": rows, "ron": float(ron)}
 
 
-def cycle_figures(env, trimmed, index, vout, ip_peak):
-    name = f"cycle_{index}"
+def cycle_figures(env, trimmed, name, vout, ip_peak):
     values = session.measure(env, trimmed, name, cycle_bench(vout, ip_peak), cycle_analysis(name),
                              expect=["iforce_mean"])
     data = measure_harvest.load_waveform(env.run_dir / f"{name}.txt")
@@ -199,8 +202,8 @@ def cycle_figures(env, trimmed, index, vout, ip_peak):
     }
 
 
-def threshold_figures(env, trimmed, vout):
-    values = session.measure(env, trimmed, "threshold", threshold_bench(vout),
+def threshold_figures(env, trimmed, vout, name="threshold"):
+    values = session.measure(env, trimmed, name, threshold_bench(vout),
                              threshold_analysis(vout), expect=["v_off", "v_on"])
     return 0.5 * (values["v_off"] + values["v_on"])
 
@@ -211,7 +214,8 @@ def threshold_figures(env, trimmed, vout):
 
 def write_params(path, corner, vos, grid):
     lines = [f"# hv_rect_model parameters at {corner}, written by benches/model.py",
-             f"cp 0 0 {CP:.6e}", f"freq 0 0 {FREQUENCY:.6e}", f"vos 0 0 {vos:.6e}"]
+             f"cp 0 0 {CP:.6e}", f"cout 0 0 {harvest.COUT:.6e}", f"freq 0 0 {FREQUENCY:.6e}",
+             f"vos 0 0 {vos:.6e}"]
     for number, current in enumerate(CURRENTS):
         lines.append(f"current 0 {number} {current:.6e}")
     for index, point in enumerate(grid):
@@ -272,25 +276,75 @@ def vout_grid(ip_peak, points=GRID_POINTS):
     return [float(v) for v in np.linspace(VOUT_FLOOR, top, points)]
 
 
-def block_grid(env, trimmed, ip_peak, vout_grid):
-    grid = []
-    for index, vout in enumerate(vout_grid):
-        point = {"index": index, "vout": vout}
-        point.update(drop_figures(env, trimmed, index, vout))
-        point.update(cycle_figures(env, trimmed, index, vout, ip_peak))
-        grid.append(point)
-    return grid
+def block_grid(env, trimmed, ip_peak, grid_points, prefix="", jobs=1):
+    """Drop and cycle simulations at each VOUT point, in jobs processes."""
+    def point(index, vout):
+        figures = {"index": index, "vout": vout}
+        figures.update(drop_figures(env, trimmed, f"{prefix}drop_{index}", vout))
+        figures.update(cycle_figures(env, trimmed, f"{prefix}cycle_{index}", vout, ip_peak))
+        return figures
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(point, range(len(grid_points)), grid_points))
 
 
-def transistor_harvest(env, trimmed, ip_peak, iload):
-    session.measure(env, trimmed, "harvest", harvest.bench(ip_peak, iload), harvest.analysis())
-    data = measure_harvest.load_waveform(env.run_dir / "harvest.txt")
-    return measure_harvest.measure(data, iload, *harvest.WINDOW, harvest.COUT, FREQUENCY)
+# ------------------------------------------------------------------------------
+# Load sweep for the datasheet
+# ------------------------------------------------------------------------------
+
+SWEEP_IPS   = (110e-6, 150e-6)
+SWEEP_STEP  = 1e-6
+SWEEP_JOBS  = 3
+# Loads checked on the extracted core at tt, spread over each IP's range
+CHECK_LOADS = {110e-6: (2e-6, 8e-6, 14e-6), 150e-6: (5e-6, 20e-6, 35e-6)}
+SWEEP_HEAD  = "corner,source,ip_ua,iload_ua,vout_v,eta_pct,pin_uw,icmp_ua"
+
+
+def sweep(env, trimmed, corner, points):
+    binary = compile_model(env.run_dir)
+    rows = []
+    for ip_nominal in SWEEP_IPS:
+        ip_peak = ip_nominal * env.ipscale
+        tag = f"ip{round(1e6 * ip_nominal)}"
+        grid = block_grid(env, trimmed, ip_peak, vout_grid(ip_peak, points), f"{tag}_", SWEEP_JOBS)
+        params = env.run_dir / f"model_params_{tag}.txt"
+        write_params(params, corner, threshold_figures(env, trimmed, env.vdd, f"{tag}_threshold"), grid)
+
+        points_model = run_model(binary, params, ip_peak, sweep_step=SWEEP_STEP, floor=VOUT_FLOOR)
+        if not points_model:
+            raise session.SimulationError(f"model: no steady state at IP = {ip_peak:.4g} A")
+        for iload_ua, vout, _vpe, _t_conduct, icmp, _qrev, pin, eta in points_model:
+            rows.append(f"{corner},model,{1e6 * ip_peak:.4g},{iload_ua:.4g},{vout:.5g},{eta:.5g},"
+                        f"{pin:.5g},{icmp:.5g}")
+        print(f"{tag}_model_points = {len(points_model)}")
+        print(f"{tag}_model_max_iload_ua = {points_model[-1][0]:.4g}")
+
+        if corner != "tt":
+            continue
+        loads = CHECK_LOADS[ip_nominal]
+        with ThreadPoolExecutor(max_workers=SWEEP_JOBS) as pool:
+            checks = list(pool.map(
+                lambda load: harvest.run(env, trimmed, ip_peak, load, f"{tag}_harvest_{round(1e6 * load)}"),
+                loads))
+        for load, tran in zip(loads, checks):
+            model = run_model(binary, params, ip_peak, load)
+            rows.append(f"{corner},extracted,{1e6 * ip_peak:.4g},{1e6 * load:.4g},{tran['vout_v']:.5g},"
+                        f"{tran['eta_pct']:.5g},{tran['pin_uw']:.5g},{tran['icmp_ua']:.5g}")
+            label = f"{tag}_{round(1e6 * load)}ua"
+            print(f"{label}_eta_tran_pct = {tran['eta_pct']:.6g}")
+            print(f"{label}_eta_model_pct = {model['eta_pct']:.6g}")
+            print(f"{label}_vout_tran_v = {tran['vout_v']:.6g}")
+            print(f"{label}_vout_model_v = {model['vout_v']:.6g}")
+
+    (env.run_dir / "model_sweep.csv").write_text(SWEEP_HEAD + "\n" + "\n".join(rows) + "\n")
+    print(f"sweep_rows = {len(rows)}")
 
 
 def main():
     parser = argparse.ArgumentParser(description="Rectifier model against the transistors")
     parser.add_argument("--points", type=int, default=GRID_POINTS, help="VOUT grid points")
+    parser.add_argument("--sweep", action="store_true",
+                        help="load sweep at both IP values, checked on transistors at tt")
     args = parser.parse_args()
 
     env = session.environment()
@@ -299,13 +353,16 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "hand")
 
     trimmed = session.trim(env)
+    if args.sweep:
+        sweep(env, trimmed, corner, args.points)
+        return
     grid = block_grid(env, trimmed, ip_peak, vout_grid(ip_peak, args.points))
     vos = threshold_figures(env, trimmed, env.vdd)
 
     params = env.run_dir / "model_params.txt"
     write_params(params, corner, vos, grid)
     model = run_model(compile_model(env.run_dir), params, ip_peak, iload)
-    tran = transistor_harvest(env, trimmed, ip_peak, iload)
+    tran = harvest.run(env, trimmed, ip_peak, iload)
 
     print(f"code1 = {trimmed['code1']}")
     print(f"code2 = {trimmed['code2']}")
@@ -315,7 +372,7 @@ def main():
         tag = f"{point['index']}"
         print(f"ron_ohm_{tag} = {point['ron']:.6g}")
         print(f"icmp_ua_{tag} = {1e6 * point['icmp']:.6g}")
-        print(f"qrev_nc_{tag} = {1e9 * point['qrev']:.6g}")
+        print(f"qhalf_nc_{tag} = {1e9 * point['qrev']:.6g}")
         print(f"ileak_ua_{tag} = {1e6 * point['ileak']:.6g}")
         print(f"pdrop_mv_{tag} = {1e3 * np.interp(RON_CURRENT, CURRENTS, [r['pdrop'] for r in point['rows']]):.6g}")
 

@@ -150,10 +150,12 @@ def deck_head(env, title, defaults=None):
     # ngspice lowers the case of a sim_args path, so the model names a
     # lower-case link in the run folder.
     env.run_dir.mkdir(parents=True, exist_ok=True)
+    # The check keeps decks that are written side by side from racing.
     link = env.run_dir / "hv_trimseq.vvp"
-    if link.is_symlink() or link.exists():
-        link.unlink()
-    link.symlink_to(VVP)
+    if not (link.is_symlink() and link.resolve() == VVP.resolve()):
+        if link.is_symlink() or link.exists():
+            link.unlink()
+        link.symlink_to(VVP)
 
     lines = [title, ""]
     if defaults:

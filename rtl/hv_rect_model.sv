@@ -25,6 +25,7 @@ module hv_rect_model;
   // ---------------------------------------------------------------------------
 
   real cp       = 100e-9;                // transducer capacitance (F)
+  real cout      = 1e-6;                  // output capacitor (F)
   real freq     = 200.0;                 // transducer frequency (Hz)
   real vos      = 0.0;                   // comparator threshold, + late (V)
 
@@ -44,11 +45,14 @@ module hv_rect_model;
   // ---------------------------------------------------------------------------
 
   bit  solved;
-  real vout;             // output (V)
+  real vout;             // mean output (V)
+  real vout_min;         // output at the start of conduction (V)
+  real vout_max;         // output at its end (V)
+  real v_end;            // |VP - VN| where conduction ends, equation (2)'s VPE (V)
   real vpe;              // peak of |VP - VN| (V)
   real t0;               // time to swing CP, from the half-cycle start (s)
   real t_conduct;        // conduction time per half-cycle (s)
-  real i_peak;           // bridge current at the start of conduction (A)
+  real i_peak;           // largest bridge current (A)
   real vds_peak;         // switch drop at i_peak (V)
   real vsd_peak;         // PMOS drop at i_peak (V)
   real ron_at, icmp_at, qrev_at, ileak_at;
@@ -66,7 +70,7 @@ module hv_rect_model;
   task automatic load(input string path);
     int    fd, i, j, count, lines;
     real   value;
-    string name, line;
+    string name, line, rest;
 
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "hv_rect_model: cannot open %s", path);
@@ -76,13 +80,16 @@ module hv_rect_model;
     while (!$feof(fd)) begin
       if ($fgets(line, fd) == 0) break;
       if (line.len() < 2 || line.substr(0, 0) == "#") continue;
-      count = $sscanf(line, "%s %d %d %f", name, i, j, value);
-      if (count != 4) $fatal(1, "hv_rect_model: %s: unread line '%s'", path, line);
+      // %d takes x and z as digits, so unknown indices are refused apart
+      count = $sscanf(line, "%s %d %d %f %s", name, i, j, value, rest);
+      if (count != 4 || $isunknown(i) || $isunknown(j) || value != value)
+        $fatal(1, "hv_rect_model: %s: unread line '%s'", path, line);
       if (i < 0 || i >= GRID_MAX || j < 0 || j >= CURRENT_MAX)
         $fatal(1, "hv_rect_model: %s: index out of range in '%s'", path, line);
       lines++;
       if      (name == "cp")      cp = value;
       else if (name == "freq")    freq = value;
+      else if (name == "cout")    cout = value;
       else if (name == "vos")     vos = value;
       else if (name == "vout")    begin vout_grid[i] = value; if (i + 1 > grid_size) grid_size = i + 1; end
       else if (name == "ron")     ron[i][j] = value;
@@ -171,17 +178,31 @@ module hv_rect_model;
     return (-vos > drop) ? -vos : drop;
   endfunction
 
+  // VOUT during conduction from its start at v_min: the transducer's charge
+  // since t0, less the load's and less what CP takes as the drops change
+  function automatic real output_at(input real t, input real ip, input real omega,
+                                    input real v_min, input real drop_0);
+    real charge, v, i;
+    charge = ip / omega * ($cos(omega * t0) - $cos(omega * t)) - i_total * (t - t0);
+    v = v_min + charge / (cout + cp);
+    i = ip * $sin(omega * t);
+    return v - cp * (switch_drop(v, i) + pmos_drop(v, i) - drop_0) / (cout + cp);
+  endfunction
+
   // ---------------------------------------------------------------------------
   // Steady state at peak current ip and load iload
   // ---------------------------------------------------------------------------
 
   task automatic settle(input real ip, input real iload);
-    real omega, period, v, v_next, arg, t, i, dt, energy, charge;
+    real omega, half, v, v_next, t0_next, arg, rise, v_min, v_t0, i_t0, drop_0;
+    real t, i, dt, v_out_t, v_bridge, energy, charge, area;
 
     omega  = 2.0 * PI * freq;
-    period = 1.0 / freq;
+    half   = 0.5 / freq;
     solved = 0;
     v      = vout_grid[grid_size / 2];
+    v_min  = v;
+    t0     = 0.6 * half;
 
     for (int n = 0; n < ITERATIONS; n++) begin
       icmp_at  = at_vout(ICMP, v);
@@ -189,55 +210,85 @@ module hv_rect_model;
       ileak_at = at_vout(ILEAK, v);
       i_total  = iload + icmp_at + ileak_at;
 
-      // (2) with the returned charge: each half-cycle the transducer's current
-      // feeds Q back into VOUT's loss and swings CP Q later, so 4 f Q per cycle
-      vpe = (2.0 * ip / PI - i_total - 4.0 * freq * qrev_at) / (4.0 * cp * freq);
+      // (2) with the returned charge: CP is held through each conduction and
+      // left at v_end when the current ends. The transducer's current feeds Q
+      // back each half-cycle and swings CP Q later, so 4 f Q per cycle.
+      v_end = (2.0 * ip / PI - i_total - 4.0 * freq * qrev_at) / (4.0 * cp * freq);
+      if (v_end <= 0.0) return;
+      // Conduction ends as the current falls through the table's lowest point
+      vout_max = v_end - switch_drop(v_end, current_grid[0]) - pmos_drop(v_end, current_grid[0]);
 
-      // (3): CP swings by 2 VPE after the returned charge
-      arg = 1.0 - (2.0 * cp * vpe + qrev_at) * omega / ip;
-      if (vpe <= 0.0 || arg <= -1.0) return;
-      t0 = $acos(arg) / omega;
+      // (1) at the start of conduction: VOUT plus both drops at that current
+      i_t0   = ip * $sin(omega * t0);
+      drop_0 = switch_drop(v_min, i_t0) + pmos_drop(v_min, i_t0);
 
-      // (4) replaced: the switch is at its full gate drive and drops i Ron(i)
-      i_peak   = (t0 < period / 4.0) ? ip : ip * $sin(omega * t0);
-      ron_at   = at_point(RON_TABLE, v, i_peak);
-      vds_peak = switch_drop(v, i_peak);
-      vsd_peak = pmos_drop(v, i_peak);
+      // Output ripple: VOUT rises through conduction by what the bridge
+      // delivers over the load, and falls back before the next one. CP
+      // follows VOUT and the drops meanwhile, so it shares the charge.
+      rise   = (ip / omega * (1.0 + $cos(omega * t0)) - cp * (v_end - vout_max - drop_0)
+                - i_total * (half - t0)) / (cout + cp);
+      v_min  = vout_max - rise;
+      v_t0   = v_min + drop_0;
 
-      // (1): VPE = VOUT + VDS,MN + VSD,MP at the start of conduction
-      v_next = vpe - vds_peak - vsd_peak;
+      // (3): CP swings from -v_end to v_t0 after the returned charge
+      arg = 1.0 - (cp * (v_end + v_t0) + qrev_at) * omega / ip;
+      if (arg <= -1.0) return;
+      t0_next = $acos(arg) / omega;
+
+      // Mean VOUT over the half-cycle: the ripple's rise during conduction,
+      // and a linear fall from vout_max to v_min before it
+      dt   = (half - t0) / STEPS;
+      area = 0.0;
+      for (int k = 0; k < STEPS; k++) begin
+        t = t0 + (k + 0.5) * dt;
+        area += output_at(t, ip, omega, v_min, drop_0) * dt;
+      end
+      v_next = (area + t0 * 0.5 * (vout_max + v_min)) / half;
       if (v_next <= 0.0) return;
-      if (v_next - v < TOLERANCE && v - v_next < TOLERANCE) begin
-        v = v_next;
+
+      if ($abs(v_next - v) < TOLERANCE && $abs(t0_next - t0) * omega * v < TOLERANCE) begin
         solved = 1;
         break;
       end
-      v = v + 0.5 * (v_next - v);
+      v  = v + 0.5 * (v_next - v);
+      t0 = t0 + 0.5 * (t0_next - t0);
     end
     if (!solved) return;
 
-    vout      = v;
-    t_conduct = period / 2.0 - t0;
+    vout      = v_next;
+    vout_min  = v_min;
+    t_conduct = half - t0;
+    i_peak    = (t0 < half / 2.0) ? ip : i_t0;
 
-    // Forward input power, as the harvest bench takes it: the bridge current
-    // follows the transducer's during conduction, at VOUT plus both drops.
+    // Forward input power, as the harvest bench takes it: the bridge takes
+    // the transducer's current less what CP needs to follow VP - VN, from
+    // v_t0 to v_end, and drops both devices' voltage on top of VOUT.
     // Returned energy is a loss, not a credit.
-    dt     = t_conduct / STEPS;
-    energy = 0.0;
-    charge = 0.0;
+    dt       = t_conduct / STEPS;
+    energy   = 0.0;
+    charge   = 0.0;
+    vpe      = 0.0;
     for (int k = 0; k < STEPS; k++) begin
       t = t0 + (k + 0.5) * dt;
       i = ip * $sin(omega * t);
-      energy += (v + switch_drop(v, i) + pmos_drop(v, i)) * i * dt;
+      v_out_t  = output_at(t, ip, omega, v_min, drop_0);
+      v_bridge = v_out_t + switch_drop(v_out_t, i) + pmos_drop(v_out_t, i);
+      if (v_bridge > vpe) vpe = v_bridge;
+      energy += v_bridge * i * dt;
       charge += i * dt;
     end
+    energy   -= 0.5 * cp * (v_end * v_end - v_t0 * v_t0);
+    charge   -= cp * (v_end - v_t0);
+    ron_at    = at_point(RON_TABLE, v_min, i_peak);
+    vds_peak  = switch_drop(v_min, i_peak);
+    vsd_peak  = pmos_drop(v_min, i_peak);
     i_forward = 2.0 * freq * charge;     // equals i_total + 2 f Q
     p_in      = 2.0 * freq * energy;
     p_out     = iload * vout;
     eta       = p_out / p_in;
 
-    // (5): load power over VPE times the rectified current
-    eta_eq5 = iload * vout / (vpe * (2.0 * ip / PI - 4.0 * cp * vpe * freq));
+    // (5) as printed, with v_end for VPE, for comparison
+    eta_eq5 = iload * vout / (v_end * (2.0 * ip / PI - 4.0 * cp * v_end * freq));
   endtask
 
 endmodule

@@ -1,0 +1,147 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# datasheet_plots.py  Datasheet curves from sign-off values and model sweep
+# ==============================================================================
+
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+STYLES  = {110: "--", 150: "-"}
+SIZE    = (6.4, 3.6)
+DPI     = 110
+
+
+class DataError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Reading
+# ------------------------------------------------------------------------------
+
+def read_sweep(path):
+    rows = [line for line in Path(path).read_text().splitlines() if line and not line.startswith("#")]
+    if not rows:
+        raise DataError(f"{path}: no rows")
+    table = list(csv.DictReader(rows))
+    need = {"corner", "source", "ip_ua", "iload_ua", "vout_v", "eta_pct"}
+    if not need <= set(table[0]):
+        raise DataError(f"{path}: columns {sorted(need - set(table[0]))} missing")
+    for row in table:
+        for key in ("ip_ua", "iload_ua", "vout_v", "eta_pct"):
+            row[key] = float(row[key])
+    return table
+
+
+def read_values(path):
+    with open(path, newline="") as handle:
+        table = list(csv.DictReader(handle))
+    if not table or "row" not in table[0]:
+        raise DataError(f"{path}: not a values table")
+    return table
+
+
+def samples(values, row, corner):
+    found = [float(item["value"]) for item in values
+             if item["row"] == row and item["where"].split()[0] == corner]
+    if not found:
+        raise DataError(f"values: no {row} at {corner}")
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Plots
+# ------------------------------------------------------------------------------
+
+def nominal_ip(ip_ua):
+    """Sweep rows carry IP with the corner's scale; the legend names 110 or 150."""
+    return min(STYLES, key=lambda nominal: abs(ip_ua / nominal - 1.0) if ip_ua else 1.0)
+
+
+def efficiency_plot(sweep, run, output):
+    figure, (left, right) = plt.subplots(1, 2, figsize=(SIZE[0] * 1.5, SIZE[1]))
+    for corner in CORNERS:
+        for nominal in STYLES:
+            model = [row for row in sweep if row["corner"] == corner and row["source"] == "model"
+                     and nominal_ip(row["ip_ua"]) == nominal]
+            if not model:
+                raise DataError(f"sweep: no model points at {corner}, IP = {nominal} uA")
+            load = [row["iload_ua"] for row in model]
+            label = f"{corner}, IP {nominal} uA"
+            left.plot(load, [row["eta_pct"] for row in model], STYLES[nominal],
+                      color=COLOURS[corner], label=label)
+            right.plot(load, [row["vout_v"] for row in model], STYLES[nominal],
+                       color=COLOURS[corner], label=label)
+    checks = [row for row in sweep if row["source"] == "extracted"]
+    left.plot([row["iload_ua"] for row in checks], [row["eta_pct"] for row in checks], "ko",
+              markersize=4, label="extracted core, tt")
+    right.plot([row["iload_ua"] for row in checks], [row["vout_v"] for row in checks], "ko",
+               markersize=4)
+    left.axhline(75.0, color="grey", linewidth=0.8)
+    left.set_ylim(60, 100)
+    left.set_xlabel("ILoad (uA)")
+    left.set_ylabel("Power efficiency (%)")
+    right.set_xlabel("ILoad (uA)")
+    right.set_ylabel("VOUT (V)")
+    right.axhline(0.6, color="grey", linewidth=0.8)
+    for axes in (left, right):
+        axes.grid(True, linewidth=0.3)
+    left.legend(fontsize=6, loc="lower right")
+    figure.suptitle(f"Efficiency and output against load: model lines, extracted points ({run})",
+                    fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output, dpi=DPI)
+    plt.close(figure)
+
+
+def offset_plot(values, run, output):
+    figure, axes = plt.subplots(figsize=SIZE)
+    raw = []
+    trimmed = []
+    for corner in CORNERS:
+        trimmed += samples(values, "offset_trimmed", corner)
+    raw = samples(values, "offset_raw_sigma_1", "tt") + samples(values, "offset_raw_sigma_2", "tt")
+    bins = [x * 0.25 for x in range(-16, 17)]
+    axes.hist(raw, bins=bins, color="tab:grey", alpha=0.6,
+              label=f"untrimmed, both comparators, tt ({len(raw)})")
+    axes.hist(trimmed, bins=bins, color="tab:blue", alpha=0.8,
+              label=f"trimmed, worst held, every corner ({len(trimmed)})")
+    axes.axvline(3.0, color="tab:red", linewidth=0.8)
+    axes.axvline(-3.0, color="tab:red", linewidth=0.8)
+    axes.set_xlabel("Offset (mV)")
+    axes.set_ylabel("Samples")
+    axes.legend(fontsize=7)
+    axes.grid(True, linewidth=0.3)
+    axes.set_title(f"Offset before and after trim, extracted core ({run})", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output, dpi=DPI)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Datasheet plots")
+    parser.add_argument("--values", required=True, help="sign-off spec/values.csv")
+    parser.add_argument("--sweep", required=True, help="model sweep table")
+    parser.add_argument("--run", required=True, help="run named under each plot")
+    parser.add_argument("--out", default="doc", help="folder for the PNG files")
+    args = parser.parse_args(argv)
+    try:
+        efficiency_plot(read_sweep(args.sweep), args.run, Path(args.out) / "eta_vs_load.png")
+        offset_plot(read_values(args.values), args.run, Path(args.out) / "offset_trim.png")
+    except (DataError, OSError, KeyError, ValueError) as error:
+        print(f"datasheet_plots: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -223,3 +223,99 @@ The figures of sections 3 and 5 to 8 come from the runs below, all on the schema
 | Crossings | `make -j 3 crossings`, and `make harvest-core CORNER=ss_cold HARVEST_ILOAD=38e-6 HARVEST_VSTART=0.6` (also at ff_hot_0v6) | late segment at 2 units |
 | Offset over 30 samples | `make offset-mc` | late segment at 2 units |
 
+## 12. Sequencer testbench and reset test
+
+The sequencer is checked in Icarus by two command benches, which compile rtl/hv_trimseq.sv from the working tree at every run. Bench seqtb (benches/seqtb.py, tests/rtl/tb_trimseq.sv) runs hv_trimseq against two comparator models (tests/rtl/hv_cmp_model.sv) at the tester's 100 kHz. Each model holds a raw offset, a table of 31 trim steps and a decision noise, all drawn from fixed seeds. DEC is the sign of the offset at the present code plus the noise, and it follows T1 or T2 12 us after the code moves, inside the two settling clocks. The steps are PTAT about 27 C, with a mean of exactly 0.48 mV and a spread of 0.475 LSB rms over 200 tables. Every step is at least 0.151 LSB, so the sweep is monotonic as on transistors. The decision noise is 10 uV rms (0.02 LSB), so every vote at an exact balance is random, while a trial half the smallest step from balance stays 3.5 sigma away. A search passes when each code lies within one code of the ideal code, which minimises the magnitude of the offset at the code in the model's own table. It must also take 26 edges (a start edge and 25 clocks), with TM high exactly while searching and T1 and T2 equal to CODE1 and CODE2.
+
+The cases of seqtb are listed below.
+
+| Cases | Count | Condition |
+|---|---|---|
+| Random offsets | 300 | uniform over the trim range of the table, every fourth from a 1 mV sigma, at 27 C and every fifth at 0 C or 70 C |
+| Balances | 65 | exact balance at each code 0 to 31, halfway between each pair of neighbours, and beyond both ends |
+| Third vote inverted | 64 | at one or at every trial bit at least 3 codes from the ideal code, which the majority must reject |
+| TRIM dropped | 26 | after each edge of a search, with T1 and T2 on the straps and TM low at once, then a new search |
+| TRIM low from any flop state | 200 | random flop states forced, then a new search |
+| Reset during a search | 26 | after each edge of a search, outputs at their reset values at once, then a new search |
+
+Bench seqreset (benches/seqreset.py, tests/rtl/tb_trimseq_reset.sv) holds every input of one sequencer per case and counts outputs that are unknown or floating while RST_N is low and after it is released. Its 288 cases combine TRIM 0 and 1, the four DEC combinations, three strap values, a running clock or a clock stopped low or high, and four forms of reset (low from time zero as declared, low from time zero after an unknown start, a 35 us pulse and a 100 ns pulse).
+
+### 12.1 Failures met
+
+The following table gives each failure met while the benches were built.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Icarus refused the Gaussian draw ("Function arguments must be input ports") | Icarus 13 allows only inputs on a function, and the seed must be written back | the draw is a task |
+| Every search that ended one code from the ideal code was reported as a miss | a 5-bit code minus an int target was evaluated unsigned, so -1 read as 4294967295 | codes are compared as int |
+| Icarus refused the table of straps ("unpacked array parameters are not supported yet") | unpacked array parameters are not in Icarus 13 | the straps are one packed vector |
+| 11 of the 64 vote cases flipped one vote more than planned | the model counts clocks from the last move of the code, and with the flips armed before the reset the previous search's result reached its third clock | the flips are armed after the reset, just before TRIM rises |
+| The step tables spread 0.42 LSB rms when drawn at 0.5 LSB | the redraw of steps under 0.2 LSB and the scaling to a mean of 0.48 mV narrow the spread | steps are drawn at 0.65 LSB, which leaves 0.475 LSB |
+
+### 12.2 Figures
+
+The benches printed the figures below, through `signoff sim signoff/hosvane.toml seqtb` and `seqreset` (`make seqtb`, `make seqreset`). The fault figure comes from tests/faults/majority_last_vote.patch applied to a copy of the project.
+
+| Figure | Value |
+|---|---|
+| seqtb cases | 681 |
+| seqtb failures | 0 |
+| seqtb failures with the last vote in place of the majority | 64, exactly the third-vote cases |
+| seqreset cases | 288 |
+| seqreset unknown_outputs | 0 |
+| seqreset listed misses | 48 |
+| Decision noise sigma | 10 uV (0.02 LSB) |
+| Step spread and least step, 200 tables (tests/rtl/tb_cmp_model.sv) | 0.475 LSB rms, 0.151 LSB |
+
+### 12.3 Reset low from time zero
+
+The 48 listed misses of seqreset are the cases with RST_N declared low from time zero and the clock stopped, low or high, at either TRIM. Icarus resets an edge-triggered flop only on the falling edge of RST_N, and such a reset has none, so the flops keep their unknown start. With TRIM low only CODE1, CODE2 and DONE are unknown, because TM, T1 and T2 are combinational on TRIM and the straps. With TRIM high all six outputs are unknown. Silicon resets on the level, so these cases are a simulation artefact. They are printed as "listed miss" lines and in listed_misses, and are not counted in unknown_outputs. The same reset with the clock running is resolved at the first rising edge, and a reset driven low at time zero from an unknown start is resolved at once, so neither shows an unknown output.
+
+## 13. Sequencer through the stock flow
+
+The trim sequencer (rtl/hv_trimseq.sv, top hv_trimseq) is synthesised, placed and routed by the stock OpenROAD flow for sky130hd, with flow/config.mk and flow/constraint.sdc. The bench seqflow (benches/seqflow.py, `make flow`) runs the flow into its own run folder with 3 threads and prints the figures that the rows seq_route, seq_setup and seq_hold judge. The constraints are listed in the following table.
+
+| Item | Value |
+|---|---|
+| Clock on clk | 50 ns, uncertainty 0.2 ns setup and 0.05 ns hold |
+| Derates | 0.95 early, 1.05 late, on cells and nets |
+| Input delay | 10 ns max, 0 ns min, driven by sky130_fd_sc_hd__buf_1 |
+| Output delay | 10 ns max, 0 ns min, 10 fF load |
+| Slow corner | sky130_fd_sc_hd__ss_n40C_1v28 |
+| Fast corner | sky130_fd_sc_hd__ff_n40C_1v95 |
+| Hold slack margin | 0.2 ns |
+| Die and core | 70 x 70 um die, 60 x 60 um core |
+
+The tester changes and strobes its pins within a fifth of the cycle, which gives the 10 ns budgets. The minimum delay of 0 ns assumes no hold time from the tester. The logic runs from VOUT, and the tester forces 0.9 V in trim mode at 100 kHz. The kit has no Liberty below 1.28 V, so the slow corner is timed at ss_n40C_1v28, above the real supply. The 50 ns period is one two-hundredth of the 10 us trim clock, and that ratio covers the slower cells at 0.9 V.
+
+The bench counts route_violations as the detailed router's DRC markers after its last iteration (detailedroute__route__drc_errors in 5_2_route.json, which must equal the markers in 5_route_drc.rpt), plus the nets that check_antennas flags after routing. The flow's KLayout DRC (`make drc`) is not run by the bench, and LVS is not a flow step here. Setup and hold slack at each corner come from `report_checks -scenes CORNER -format slack_only` in the flow's own final-report session (flow/corner_slack.tcl), over every path group including recovery and removal. Their worst must agree with the flow's metrics finish__timing__setup__ws and finish__timing__hold__ws within 1 ps.
+
+### 13.1 Failures
+
+The one failure met while building the flow is given below.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| `report_worst_slack -corner slow` stopped with STA-0562 | this OpenROAD's timer knows scenes, and report_worst_slack takes no corner | per-corner slack from `report_checks -path_delay max/min -scenes CORNER -format slack_only`, written to 6_corner_slack.rpt by a POST_FINAL_REPORT_TCL hook |
+
+A first floorplan of 90 x 90 um (core 70 x 70 um, utilisation 39 %) routed clean (22 markers after iteration 0, none after iteration 3), and the die was then shrunk to 70 x 70 um, which also routes clean. The only flow warning of note is RSZ-0104 in global routing, on a single-pin net, the unused SUM output of a half adder in the phase counter.
+
+### 13.2 Figures
+
+The figures of the bench run `signoff sim signoff/hosvane.toml seqflow --out build/flow` (`make flow`) are given below.
+
+| Figure | Value |
+|---|---|
+| Routing DRC markers after detailed route | 0 (39 after iteration 0, none after iteration 3) |
+| Antenna violations (nets) | 0, no diodes inserted |
+| route_violations | 0 |
+| Setup slack, slow corner | 16.73 ns (trim to t1[0], port to port) |
+| Setup slack, fast corner | 28.73 ns |
+| Hold slack, slow corner | 2.70 ns |
+| Hold slack, fast corner | 0.249 ns (code2[4] to itself) |
+| Die area (area_um2) | 4900 um2 |
+| Core area | 3416 um2, utilisation 52.7 % |
+| Cells (cell_count) | 208, of which 46 tap cells, 36 port buffers, 5 repair buffers and 4 hold buffers, fill cells excluded |
+| Flow run time | 1.2 min with 3 threads (1.15 to 1.22 min in three runs) |
+
+Setup and hold slack are positive at both corners with the derates applied. The worst register-to-register setup slack at the slow corner is 32.57 ns. After clock tree synthesis the flow found 27 endpoints under the 0.2 ns hold margin (worst -2.48 ns, the removal check of RST_N at done), because every input has a 0 ns minimum delay against the propagated clock. It repaired them with 4 hold buffers. Its port buffering placed sky130_fd_sc_hd__clkdlybuf4s50_1 at 35 of the 36 ports. The routed block is shown in doc/hv_trimseq_routed.png, drawn by flow/routed_png.py from the flow's 6_final.gds (`make flow-png`).
