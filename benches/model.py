@@ -296,7 +296,7 @@ SWEEP_IPS   = (110e-6, 150e-6)
 SWEEP_STEP  = 1e-6
 SWEEP_JOBS  = 3
 # Loads checked on the extracted core at tt, spread over each IP's range
-CHECK_LOADS = {110e-6: (2e-6, 8e-6, 14e-6), 150e-6: (5e-6, 20e-6, 35e-6)}
+CHECK_LOADS = {110e-6: (4e-6, 10e-6, 16e-6), 150e-6: (5e-6, 20e-6, 35e-6)}
 SWEEP_HEAD  = "corner,source,ip_ua,iload_ua,vout_v,eta_pct,pin_uw,icmp_ua"
 
 

@@ -28,26 +28,34 @@ class DataError(Exception):
 # Reading
 # ------------------------------------------------------------------------------
 
-def read_sweep(path):
-    rows = [line for line in Path(path).read_text().splitlines() if line and not line.startswith("#")]
-    if not rows:
+def read_table(path):
+    """Rows of a CSV file, and the run named on its first comment line."""
+    lines = Path(path).read_text().splitlines()
+    notes = [line.lstrip("# ").strip() for line in lines if line.startswith("#")]
+    rows = [line for line in lines if line and not line.startswith("#")]
+    if not notes:
+        raise DataError(f"{path}: no comment line naming its run")
+    if len(rows) < 2:
         raise DataError(f"{path}: no rows")
-    table = list(csv.DictReader(rows))
+    return list(csv.DictReader(rows)), notes[0]
+
+
+def read_sweep(path):
+    table, run = read_table(path)
     need = {"corner", "source", "ip_ua", "iload_ua", "vout_v", "eta_pct"}
     if not need <= set(table[0]):
         raise DataError(f"{path}: columns {sorted(need - set(table[0]))} missing")
     for row in table:
         for key in ("ip_ua", "iload_ua", "vout_v", "eta_pct"):
             row[key] = float(row[key])
-    return table
+    return table, run
 
 
 def read_values(path):
-    with open(path, newline="") as handle:
-        table = list(csv.DictReader(handle))
-    if not table or "row" not in table[0]:
+    table, run = read_table(path)
+    if "row" not in table[0] or "where" not in table[0]:
         raise DataError(f"{path}: not a values table")
-    return table
+    return table, run
 
 
 def samples(values, row, corner):
@@ -68,6 +76,7 @@ def nominal_ip(ip_ua):
 
 
 def efficiency_plot(sweep, run, output):
+    """Model lines at every corner, extracted points at tt."""
     figure, (left, right) = plt.subplots(1, 2, figsize=(SIZE[0] * 1.5, SIZE[1]))
     for corner in CORNERS:
         for nominal in STYLES:
@@ -96,16 +105,15 @@ def efficiency_plot(sweep, run, output):
     for axes in (left, right):
         axes.grid(True, linewidth=0.3)
     left.legend(fontsize=6, loc="lower right")
-    figure.suptitle(f"Efficiency and output against load: model lines, extracted points ({run})",
-                    fontsize=8)
-    figure.tight_layout()
+    figure.suptitle("Efficiency and VOUT against load: model lines, extracted-core points", fontsize=9)
+    figure.text(0.01, 0.01, run, fontsize=6)
+    figure.tight_layout(rect=(0, 0.04, 1, 0.95))
     figure.savefig(output, dpi=DPI)
     plt.close(figure)
 
 
 def offset_plot(values, run, output):
     figure, axes = plt.subplots(figsize=SIZE)
-    raw = []
     trimmed = []
     for corner in CORNERS:
         trimmed += samples(values, "offset_trimmed", corner)
@@ -114,15 +122,16 @@ def offset_plot(values, run, output):
     axes.hist(raw, bins=bins, color="tab:grey", alpha=0.6,
               label=f"untrimmed, both comparators, tt ({len(raw)})")
     axes.hist(trimmed, bins=bins, color="tab:blue", alpha=0.8,
-              label=f"trimmed, worst held, every corner ({len(trimmed)})")
+              label=f"trimmed, worst held |offset| of both, every corner ({len(trimmed)})")
     axes.axvline(3.0, color="tab:red", linewidth=0.8)
     axes.axvline(-3.0, color="tab:red", linewidth=0.8)
     axes.set_xlabel("Offset (mV)")
     axes.set_ylabel("Samples")
     axes.legend(fontsize=7)
     axes.grid(True, linewidth=0.3)
-    axes.set_title(f"Offset before and after trim, extracted core ({run})", fontsize=8)
-    figure.tight_layout()
+    axes.set_title("Offset before and after trim, extracted core", fontsize=9)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.text(0.01, 0.01, run, fontsize=6)
     figure.savefig(output, dpi=DPI)
     plt.close(figure)
 
@@ -131,12 +140,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet plots")
     parser.add_argument("--values", required=True, help="sign-off spec/values.csv")
     parser.add_argument("--sweep", required=True, help="model sweep table")
-    parser.add_argument("--run", required=True, help="run named under each plot")
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
     args = parser.parse_args(argv)
     try:
-        efficiency_plot(read_sweep(args.sweep), args.run, Path(args.out) / "eta_vs_load.png")
-        offset_plot(read_values(args.values), args.run, Path(args.out) / "offset_trim.png")
+        efficiency_plot(*read_sweep(args.sweep), Path(args.out) / "eta_vs_load.png")
+        offset_plot(*read_values(args.values), Path(args.out) / "offset_trim.png")
     except (DataError, OSError, KeyError, ValueError) as error:
         print(f"datasheet_plots: error: {error}", file=sys.stderr)
         return 1
