@@ -3,6 +3,7 @@
 # ==============================================================================
 
 SIGNOFF    ?= signoff
+export FLOW_HOME ?= /opt/orfs/flow
 CONFIG     ?= signoff/hosvane.toml
 PYTHON_EXE ?= python3
 FLOW_RUN   ?= $(BUILD)/flow
