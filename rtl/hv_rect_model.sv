@@ -202,7 +202,6 @@ module hv_rect_model;
     solved = 0;
     v      = vout_grid[grid_size / 2];
     v_min  = v;
-    t0     = 0.6 * half;
 
     for (int n = 0; n < ITERATIONS; n++) begin
       icmp_at  = at_vout(ICMP, v);
@@ -215,6 +214,13 @@ module hv_rect_model;
       // back each half-cycle and swings CP Q later, so 4 f Q per cycle.
       v_end = (2.0 * ip / PI - i_total - 4.0 * freq * qrev_at) / (4.0 * cp * freq);
       if (v_end <= 0.0) return;
+
+      // First start of conduction from (3) with no drops
+      if (n == 0) begin
+        arg = 1.0 - (2.0 * cp * v_end + qrev_at) * omega / ip;
+        if (arg <= -1.0) return;
+        t0 = $acos(arg) / omega;
+      end
       // Conduction ends as the current falls through the table's lowest point
       vout_max = v_end - switch_drop(v_end, current_grid[0]) - pmos_drop(v_end, current_grid[0]);
 
@@ -230,10 +236,11 @@ module hv_rect_model;
       v_min  = vout_max - rise;
       v_t0   = v_min + drop_0;
 
-      // (3): CP swings from -v_end to v_t0 after the returned charge
+      // (3): CP swings from -v_end to v_t0 after the returned charge. Until
+      // t0 settles, a start late in the half-cycle can ask for more swing than
+      // the half-cycle gives, so it is held just short of the zero crossing.
       arg = 1.0 - (cp * (v_end + v_t0) + qrev_at) * omega / ip;
-      if (arg <= -1.0) return;
-      t0_next = $acos(arg) / omega;
+      t0_next = $acos(arg > -1.0 ? arg : -1.0 + 1e-9) / omega;
 
       // Mean VOUT over the half-cycle: the ripple's rise during conduction,
       // and a linear fall from vout_max to v_min before it
