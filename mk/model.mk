@@ -28,3 +28,18 @@ model-sweep: $(BENCH_NEEDS)
 	   for corner in $(SWEEP_CORNERS); do tail -n +2 $(SWEEP_RUN)/$$corner/spec/model_sweep/$$corner/model_sweep.csv; done; \
 	 } > $(SWEEP_DATA)
 	@echo "model-sweep: $(SWEEP_DATA), $$(grep -c ',model,' $(SWEEP_DATA)) model and $$(grep -c ',extracted,' $(SWEEP_DATA)) extracted points"
+
+# Datasheet plots from the committed sweep table and sign-off values
+SIGNOFF_VALUES := doc/data/signoff_values.csv
+
+datasheet-plots: doc/datasheet_plots.py $(SWEEP_DATA) $(SIGNOFF_VALUES)
+	$(PYTHON) doc/datasheet_plots.py --values $(SIGNOFF_VALUES) --sweep $(SWEEP_DATA) --out doc
+
+# Sign-off values for the plots, from the last `signoff run signoff/hosvane.toml`
+.PHONY: signoff-values
+signoff-values:
+	@test -s $(BUILD)/signoff/hosvane/spec/values.csv || \
+	    { echo "signoff-values: run signoff run signoff/hosvane.toml first"; exit 1; }
+	@mkdir -p $(dir $(SIGNOFF_VALUES))
+	@{ echo "# Copied by make signoff-values from spec/values.csv of signoff run signoff/hosvane.toml$(if $(RUN_NOTE), ($(RUN_NOTE)))"; \
+	   cat $(BUILD)/signoff/hosvane/spec/values.csv; } > $(SIGNOFF_VALUES)

@@ -16,9 +16,16 @@ The bridge, the comparators and the sequencer are arranged as follows.
   ┌────┴────────────────────┐◀── DEC1, DEC2
   │ hv_trimseq              │──▶ T1, T2, TM
   │ 5-bit search, 3 votes   │──▶ CODE1, CODE2, DONE
+  │ routed, 70 x 70 um      │
   └─────────────────────────┘◀── CLK, RST_N, TRIM, STRAP1, STRAP2
   Comparators, sequencer and buffers are supplied from VOUT.
+
+  hv_rect_model (real-number SystemVerilog)
+    ◀── Ron, PMOS drop, Icmp, returned charge and leakage from block runs of hv_core
+    ──▶ VPE, conduction time, switch VDS, VOUT and efficiency against load
 ```
+
+The real-number model rtl/hv_rect_model.sv takes its parameters from block simulations of the extracted core at each corner and is compared with the transistors on power efficiency. The sequencer goes through the kit's stock OpenROAD flow (doc/hv_trimseq_routed.png). The datasheet is doc/datasheet.rst.
 
 ## 2. Results
 
@@ -62,7 +69,9 @@ The project needs the following tools on the path. signoff is the sign-off tool,
 | KLayout | DRC, inside signoff, and the layout picture |
 | SKY130 PDK at $PDK_ROOT | models, device generators and standard cells |
 | signoff | sign-off |
+| OpenROAD and OpenROAD-flow-scripts at $FLOW_HOME | the sequencer's stock flow (`make flow`) |
 | Python 3 with pytest and numpy (from PyPI) | bench scripts and tests |
+| matplotlib (from PyPI) | the datasheet's plots only, outside CI |
 
 ## 5. Use
 
@@ -85,9 +94,15 @@ Each bench has a target at CORNER (tt, ss_cold or ff_hot, default tt), run throu
 | `make harvest` | trim, then harvest at IP = 150 uA, ILoad = 20 uA, and the light point |
 | `make offset` | trim, then the held offset over 0.6 to 1.2 V and 0 to 70 C |
 | `make startup` | start-up from VOUT = 0 |
+| `make model` | block simulations, the real-number model and its own transistor harvest |
+| `make model-sweep` | the model's load sweep at IP = 110 and 150 uA at every corner, with three loads per IP at tt on the extracted core, into doc/data/model_sweep.csv (outside CI) |
+| `make seqtb` | the sequencer's self-checking testbench in Icarus |
+| `make seqreset` | the sequencer's reset test in Icarus |
+| `make flow` | the sequencer through the stock OpenROAD flow, and `make flow-png` its picture |
 | `make core` | the drawn core alone (signoff/hv_core.toml) |
 | `make offset-mc` | the offset bench at tt over 30 samples, too long for CI |
 | `make layout` | the drawn core, in build/layout |
 | `make crossings` | the block benches at the crossings of the corner ranges, outside CI |
+| `make datasheet-plots` | the datasheet's plots from doc/data (needs matplotlib) |
 
 Continuous integration runs `.ci/run`, which builds from source, runs `signoff run` on every configuration in signoff/ and then the tests.

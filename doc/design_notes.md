@@ -319,3 +319,29 @@ The figures of the bench run `signoff sim signoff/hosvane.toml seqflow --out bui
 | Flow run time | 1.2 min with 3 threads (1.15 to 1.22 min in three runs) |
 
 Setup and hold slack are positive at both corners with the derates applied. The worst register-to-register setup slack at the slow corner is 32.57 ns. After clock tree synthesis the flow found 27 endpoints under the 0.2 ns hold margin (worst -2.48 ns, the removal check of RST_N at done), because every input has a 0 ns minimum delay against the propagated clock. It repaired them with 4 hold buffers. Its port buffering placed sky130_fd_sc_hd__clkdlybuf4s50_1 at 35 of the 36 ports. The routed block is shown in doc/hv_trimseq_routed.png, drawn by flow/routed_png.py from the flow's 6_final.gds (`make flow-png`).
+
+## 14. Rectifier model
+
+rtl/hv_rect_model.sv solves the bridge's steady state by charge conservation over one transducer cycle, as equations (1) to (5) of section III of the reference paper do, and rtl/hv_rect_model_run.sv runs it at one point or over load. The bench model (benches/model.py, `make model`) trims the nominal core with the sequencer, runs block simulations of the extracted core at five forced VOUT levels from 0.6 V to 80 mV under the transducer's open-circuit peak, writes them as the model's parameter file, runs the model in Icarus and then its own transistor harvest at IP = 150 uA and ILoad = 20 uA. Each block simulation holds the whole IP with its logic, in its own ngspice process on the same header as the trim.
+
+| Block simulation | Forced | Gives |
+|---|---|---|
+| drop | VOUT, a slow bridge current ramp from 2 to 180 uA | PMOS drop and switch VDS / I against current (tables), comparator current in conduction |
+| cycle | VOUT, the transducer at IP for three cycles, two measured | returned charge per half-cycle Q, both comparators' mean current, current lost elsewhere (charge balance) |
+| threshold | VOUT at the corner's vdd, a 1 mV/ms triangle on VN | comparator 2's threshold with TM low |
+
+The model extends the paper's equations in four places. Equation (2) carries 4 f Q in the balance and the input power 2 f Q, as design review DR16 found. The switch drop is VDS / I from the drop table at the present current and VOUT, and the PMOS drop is a table of its own. Equation (2)'s VPE is the level at which CP is left when the current ends, because CP follows VP - VN through conduction. The 1 uF output rises by some 35 mV through each conduction, so conduction starts from VOUT's lowest point plus both drops, and CP's share of the current as it follows the drops is taken from the bridge current. The input power is the forward energy of the bridge current at VOUT(t) plus both drops, as the harvest bench measures it.
+
+The following failures were met while the model and its bench were built.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Icarus refused `solve` and `table` as names | both are SystemVerilog keywords | settle and which |
+| A `case` on a string stopped vvp with operand width errors | Icarus compares the string with each literal's width | an if chain |
+| A parameter line with "x" for an index was read | `%d` takes x and z as digits in Icarus | indices are checked with `$isunknown`, and a trailing field fails the line |
+| The 1.2 V grid point at tt delivered no current | the open-circuit peak at IP = 150 uA is 1.19 V | the grid ends 80 mV under (2 IP / pi) / (4 CP f) |
+| The drop ramp at ss_cold read 9.80 uA where 10 uA was driven | the 1 nF across VP and VN took the ramp's dV/dt on a weak switch | 10 pF |
+| The forced cycle at ff_hot, 1.05 V stopped on "timestep too small" at 5.1 us, the field reset | seen only with signoff's ngspice settings and the output forced through 1 Ohm | 10 Ohm of tester wiring |
+| A constant Ron put the drop too high at low current | at a 0.6 V gate VN sinks under VSS and the switch's own source drive rises (97 mV at 100 uA, 24 mV at 10 uA) | VDS / I as a table against current |
+| At ss_cold the model read VOUT 0.721 V against 0.806 V (eta_err_pts 6.3) | the paper holds VOUT constant, so the peak's drops were taken from the mean VOUT, and at low VOUT the larger drops fed back | VOUT ripple, CP's level at the end of conduction for equation (2)'s VPE, and CP's share of the bridge current. VOUT then reads 0.805 V |
+| The model found no steady state at 1 and 3 uA, IP = 99 uA, ss_cold | its first start of conduction, at 0.6 of the half-cycle, asked for more swing than the half-cycle gives | the first start from equation (3) without drops, and a late start held short of the zero crossing while it settles |
