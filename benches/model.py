@@ -48,6 +48,9 @@ T_RAMP        = 4e-3
 # Forced-output cycles: the first charges CP, the next two are measured
 CYCLE_WINDOW  = (1, 3)
 
+# Block simulations side by side, each its own single-threaded ngspice
+BENCH_JOBS    = 2
+
 # Threshold triangle on the sense pin, 1 mV/ms each way
 TRIANGLE      = (-6e-3, 6e-3)
 TRIANGLE_RATE = 1.0         # V/s
@@ -356,7 +359,7 @@ def main():
     if args.sweep:
         sweep(env, trimmed, corner, args.points)
         return
-    grid = block_grid(env, trimmed, ip_peak, vout_grid(ip_peak, args.points))
+    grid = block_grid(env, trimmed, ip_peak, vout_grid(ip_peak, args.points), jobs=BENCH_JOBS)
     vos = threshold_figures(env, trimmed, env.vdd)
 
     params = env.run_dir / "model_params.txt"

@@ -4,6 +4,7 @@
 # ==============================================================================
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -148,20 +149,26 @@ def main():
     env = session.environment()
     trimmed = session.trim(env)
 
-    # Untrimmed, at mid code
+    # Untrimmed at mid code, and the held code over supply and temperature.
+    # Each is its own ngspice process on the trim's header and seed, so they
+    # run side by side.
     raw_code = dict(trimmed, code1=MID_CODE, code2=MID_CODE)
-    timeline = build((RAW_SUPPLY,), "raw")
-    values = session.measure(env, raw_code, "offset_raw", bench(timeline), analysis(timeline),
-                             expect(timeline), temp=RAW_TEMP)
-    raw = offsets(values, timeline)
+    runs = [("offset_raw", raw_code, build((RAW_SUPPLY,), "raw"), RAW_TEMP)]
+    runs += [(f"offset_t{round(temp):03d}", trimmed, build(SUPPLIES, f"t{round(temp):03d}"), temp)
+             for temp in TEMPERATURES]
 
-    # Held code over supply and temperature
+    def run(item):
+        name, codes, timeline, temp = item
+        values = session.measure(env, codes, name, bench(timeline), analysis(timeline),
+                                 expect(timeline), temp=temp)
+        return offsets(values, timeline)
+
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        results = list(pool.map(run, runs))
+    raw = results[0]
     held = {}
-    for temp in TEMPERATURES:
-        timeline = build(SUPPLIES, f"t{round(temp):03d}")
-        values = session.measure(env, trimmed, f"offset_t{round(temp):03d}", bench(timeline),
-                                 analysis(timeline), expect(timeline), temp=temp)
-        held.update(offsets(values, timeline))
+    for result in results[1:]:
+        held.update(result)
 
     worst = max(held.values(), key=abs)
     for name in ("code1", "code2"):

@@ -5,6 +5,7 @@
 
 import argparse
 import csv
+import math
 import sys
 from pathlib import Path
 
@@ -113,21 +114,31 @@ def efficiency_plot(sweep, run, output):
 
 
 def offset_plot(values, run, output):
+    """Trimmed samples as a histogram, the untrimmed spread from its sigma.
+
+    The sign-off keeps each trimmed sample's worst held |offset| of both
+    comparators, and of the untrimmed offset only its sigma over samples, so
+    the untrimmed curve is the half-normal density of |offset| at that sigma.
+    """
     figure, axes = plt.subplots(figsize=SIZE)
-    trimmed = []
-    for corner in CORNERS:
-        trimmed += samples(values, "offset_trimmed", corner)
-    raw = samples(values, "offset_raw_sigma_1", "tt") + samples(values, "offset_raw_sigma_2", "tt")
-    bins = [x * 0.25 for x in range(-16, 17)]
-    axes.hist(raw, bins=bins, color="tab:grey", alpha=0.6,
-              label=f"untrimmed, both comparators, tt ({len(raw)})")
-    axes.hist(trimmed, bins=bins, color="tab:blue", alpha=0.8,
-              label=f"trimmed, worst held |offset| of both, every corner ({len(trimmed)})")
-    axes.axvline(3.0, color="tab:red", linewidth=0.8)
-    axes.axvline(-3.0, color="tab:red", linewidth=0.8)
-    axes.set_xlabel("Offset (mV)")
+    width = 0.2
+    bins = [width * k for k in range(0, 21)]
+    stack = [samples(values, "offset_trimmed", corner) for corner in CORNERS]
+    count = sum(len(group) for group in stack)
+    axes.hist(stack, bins=bins, stacked=True, color=[COLOURS[c] for c in CORNERS],
+              label=[f"trimmed, {c} ({len(g)})" for c, g in zip(CORNERS, stack)])
+    grid = [0.02 * k for k in range(0, 201)]
+    for number, style in ((1, "-"), (2, "--")):
+        sigma = samples(values, f"offset_raw_sigma_{number}", "tt,")[0]
+        density = [2.0 / (sigma * math.sqrt(2 * math.pi)) * math.exp(-0.5 * (x / sigma) ** 2)
+                   for x in grid]
+        axes.plot(grid, [count * width * d for d in density], style, color="black", linewidth=1,
+                  label=f"untrimmed, comparator {number}, sigma {sigma:.2f} mV at tt")
+    axes.axvline(3.0, color="grey", linewidth=0.8)
+    axes.set_xlim(0, 4)
+    axes.set_xlabel("|Offset| (mV): trimmed, worst held over 0.6 to 1.2 V and 0 to 70 C; untrimmed, mid code, 27 C")
     axes.set_ylabel("Samples")
-    axes.legend(fontsize=7)
+    axes.legend(fontsize=6)
     axes.grid(True, linewidth=0.3)
     axes.set_title("Offset before and after trim, extracted core", fontsize=9)
     figure.tight_layout(rect=(0, 0.04, 1, 1))

@@ -1,0 +1,546 @@
+.. ============================================================================
+.. datasheet.rst  Hosvane active full-bridge rectifier, datasheet
+.. ============================================================================
+
+==============================================
+Hosvane active full-bridge rectifier, SKY130
+==============================================
+
+1. Description
+==============
+
+Hosvane is an active full-bridge rectifier hard macro for a 200 Hz
+piezoelectric transducer in an implant. A cross-coupled pfet_01v8 pair forms
+the upper half of the bridge, and two nfet_01v8 switches to ground act as
+active diodes, each driven by a bias-free common-gate comparator with a
+common-source output stage. The macro supplies itself from its own output
+VOUT, from 0.6 to 1.2 V, and its power efficiency counts the comparators'
+current.
+
+A late turn-off of a switch lets VOUT discharge back into the transducer, so
+the comparators' offset carries the efficiency. Each comparator has a 5-bit
+binary-weighted trim of its sense-side input width. An on-chip
+successive-approximation sequencer finds both codes in production, with a
+majority of three decisions per bit, and the codes are then held on static
+strap pins.
+
+The figures of this datasheet come from the runs named in section 9. Every
+figure says whether it comes from the extracted layout, the real-number
+model or the sequencer's RTL and flow.
+
+2. Block diagram
+================
+
+The core (hv_core) is drawn in Magic and simulated after extraction. The
+sequencer (hv_trimseq) is synthesisable SystemVerilog, placed and routed by
+the kit's stock OpenROAD flow, and reaches the core through kit buffers
+supplied from VOUT.
+
+.. code-block:: text
+
+     VP ──┬──────────── MP1 (gate VN) ─────┐
+          ├── CMP1 ── MN1 ── VSS           │
+          │    ▲ T1[4:0], TM               ├── VOUT ── 1 uF, load
+     VN ──┼──────────── MP2 (gate VP) ─────┘
+          ├── CMP2 ── MN2 ── VSS
+          │    ▲ T2[4:0], TM
+     ┌────┴────────────────────┐◀── DEC1, DEC2
+     │ hv_trimseq              │──▶ T1, T2, TM
+     │ 5-bit search, 3 votes   │──▶ CODE1, CODE2, DONE
+     └─────────────────────────┘◀── CLK, RST_N, TRIM, STRAP1, STRAP2
+
+3. Pins
+=======
+
+The macro's pins are listed below. Logic pins are referred to VOUT and VSS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Function
+   * - VP, VN
+     - analog
+     - Transducer terminals
+   * - VOUT
+     - supply
+     - Rectified output and the macro's own supply. An external 1 uF
+       capacitor is required.
+   * - VDDC
+     - supply
+     - Comparator supply, tied to VOUT at the top level
+   * - VSS
+     - ground
+     - Ground
+   * - CLK
+     - input
+     - Tester clock in trim mode, 100 kHz
+   * - RST_N
+     - input
+     - Reset of the sequencer, active low
+   * - TRIM
+     - input
+     - Trim mode when high. When low, the trim follows the straps.
+   * - STRAP1[4:0], STRAP2[4:0]
+     - input
+     - Held trim codes of comparators 1 and 2
+   * - CODE1[4:0], CODE2[4:0]
+     - output
+     - Codes found by the search
+   * - DONE
+     - output
+     - High when the search is complete
+
+4. Operating conditions
+=======================
+
+The following conditions hold for every figure of section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Parameter
+     - Value
+     - Note
+   * - VOUT
+     - 0.6 to 1.2 V
+     - supplied by the macro itself
+   * - Temperature
+     - 0 to 70 C
+     -
+   * - Transducer
+     - IP = 110 or 150 uA peak, CP = 100 nF, RP = 100 MOhm, 200 Hz
+     - IP within 10 % at the corners
+   * - Output capacitor
+     - 1 uF
+     -
+   * - Load
+     - constant current
+     -
+   * - Trim
+     - VOUT forced to 0.9 V, 27 C, CLK 100 kHz
+     - section 7
+
+The corners are tt (0.9 V, 27 C, IP nominal), ss_cold (slow devices, high
+resistance and capacitance, 0.6 V, 0 C, IP - 10 %) and ff_hot (fast devices,
+low resistance and capacitance, 1.2 V, 70 C, IP + 10 %).
+
+5. Electrical characteristics
+=============================
+
+Rows with samples give the worst of their fixed-seed mismatch samples, each
+trimmed by the sequencer at 27 C and 0.9 V. Every transistor figure was
+simulated on the extracted layout of hv_core, with the kit's buffers
+extracted from the kit's own layout and the sequencer in Icarus.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 12 12 12 10 10
+
+   * - Parameter (row)
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Samples
+     - Source
+   * - Power efficiency, IP = 150 uA, ILoad = 20 uA (eta)
+     - ≥ 75 %
+     - 96.7 %
+     - 95.2 %
+     - 94.9 %
+     - 5
+     - extracted
+   * - Voltage efficiency, VOUT over the peak of \|VP - VN\| (veff)
+     - ≥ 90 %
+     - 97.9 %
+     - 95.5 %
+     - 98.1 %
+     - 5
+     - extracted
+   * - Mean VOUT, IP = 150 uA, ILoad = 20 uA (function)
+     - ≥ 0.6 V
+     - 0.922 V
+     - 0.805 V
+     - 1.036 V
+     - 5
+     - extracted
+   * - Mean VOUT at typical, nominal devices (function_tt)
+     - ≥ 0.8 V
+     - 0.923 V
+     -
+     -
+     - nominal
+     - extracted
+   * - Extra gate edges per cycle (stability)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 5
+     - extracted
+   * - Comparator current, both, cycle mean (icmp)
+     - ≤ 2 uA
+     - 0.50 uA
+     - 0.20 uA
+     - 0.98 uA
+     - 5
+     - extracted
+   * - Offset after trim, held over 0.6 to 1.2 V and 0 to 70 C (offset_trimmed)
+     - ≤ 3 mV
+     - 1.58 mV
+     - 2.15 mV
+     - 1.81 mV
+     - 10
+     - extracted
+   * - Untrimmed offset sigma at mid code, comparators 1 and 2
+     - printed
+     - 0.87, 1.03 mV
+     -
+     -
+     - 10
+     - extracted
+   * - Start-up from VOUT = 0 to 0.8 V, ILoad = 2 uA (startup)
+     - ≤ 100 ms
+     - 17.2 ms
+     - 26.8 ms
+     - 14.2 ms
+     - nominal
+     - extracted
+   * - Comparators driving both gates, from VOUT = 0 (selfbias_start)
+     - ≤ 100 ms
+     - 3.5 ms
+     - 3.9 ms
+     - 3.4 ms
+     - nominal
+     - extracted
+   * - Model against transistors, power efficiency (model_eta)
+     - ≤ 3 pts
+     - 0.47 pts
+     - 0.60 pts
+     - 0.44 pts
+     - nominal
+     - model and extracted
+   * - Stretch: power efficiency, IP = 110 uA, ILoad = 5 uA (eta_light)
+     - ≥ 75 %
+     - 93.3 %
+     - 94.8 %
+     - 87.0 %
+     - nominal
+     - extracted
+   * - Sequencer testbench, trims that miss one LSB (seq_bench)
+     - 0
+     - 0 of 681 cases
+     -
+     -
+     -
+     - RTL
+   * - Sequencer outputs unknown after reset (seq_reset)
+     - 0
+     - 0 of 288 cases
+     -
+     -
+     -
+     - RTL
+   * - Sequencer routing and antenna violations (seq_route)
+     - 0
+     - 0
+     -
+     -
+     -
+     - flow
+   * - Sequencer worst setup slack, slow and fast corners, 5 % derate (seq_setup)
+     - ≥ 0
+     - 16.73 ns
+     -
+     -
+     -
+     - flow
+   * - Sequencer worst hold slack, slow and fast corners, 5 % derate (seq_hold)
+     - ≥ 0
+     - 0.249 ns
+     -
+     -
+     -
+     - flow
+
+The comparator current at ss_cold and ff_hot is printed by the same harvest
+runs and is not a row of the specification. The current drawn from VOUT other
+than the load and the comparators is 0.0002 uA at tt, 0.0001 uA at ss_cold
+and 0.055 uA at ff_hot, where the core's own off-state current at 70 C
+remains. The sequencer's slow corner is timed with the ss_n40C_1v28 Liberty,
+the nearest to its 0.6 to 1.2 V supply that the kit has, and the fast corner
+with ff_n40C_1v95. The 50 ns clock of the flow is one two-hundredth of the
+trim clock's period, which covers the slower cells at 0.9 V.
+
+Of the seqreset cases, 48 hold RST_N low from time zero with the clock
+stopped. Icarus resets an edge-triggered flop only on a falling edge, so
+their flops stay unknown. Silicon resets on the level, and these cases are
+printed as listed misses, apart from the count.
+
+6. Typical characteristics
+==========================
+
+6.1 Efficiency against load
+---------------------------
+
+The plot below gives power efficiency and mean VOUT against load at both IP
+values. Lines are the real-number model at each corner, down to VOUT = 0.6 V,
+and points are transistor harvests of the extracted core at tt. The model
+takes its parameters from block simulations of the extracted core at each
+corner (section 8).
+
+.. image:: eta_vs_load.png
+
+The following table compares the model with the extracted core at the six
+loads of the plot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 17 17 17 17
+
+   * - IP
+     - ILoad
+     - Efficiency, extracted
+     - Efficiency, model
+     - VOUT, extracted
+     - VOUT, model
+   * - 110 uA
+     - 4 uA
+     - 92.1 %
+     - 90.8 %
+     - 0.817 V
+     - 0.816 V
+   * - 110 uA
+     - 10 uA
+     - 94.6 %
+     - 93.8 %
+     - 0.737 V
+     - 0.736 V
+   * - 110 uA
+     - 16 uA
+     - 90.6 %
+     - 90.2 %
+     - 0.652 V
+     - 0.656 V
+   * - 150 uA
+     - 5 uA
+     - 89.8 %
+     - 88.3 %
+     - 1.119 V
+     - 1.117 V
+   * - 150 uA
+     - 20 uA
+     - 97.0 %
+     - 96.5 %
+     - 0.923 V
+     - 0.922 V
+   * - 150 uA
+     - 35 uA
+     - 93.6 %
+     - 93.0 %
+     - 0.730 V
+     - 0.729 V
+
+The highest load that keeps VOUT at 0.6 V or more is, by the model, 20 uA
+at tt, 12 uA at ss_cold and 26 uA at ff_hot for IP = 110 uA, and 44, 34 and
+53 uA for IP = 150 uA. At light load the comparators' current takes a growing
+share, and at heavy load the drops of the switch and the pair grow as VOUT,
+which drives their gates, falls.
+
+6.2 Start-up
+------------
+
+From VOUT = 0 at IP = 150 uA and ILoad = 2 uA, the PMOS pair and the
+switches' body diodes rectify passively until the comparators start. Both
+comparators drive their gates above VOUT / 2 after 3.5 ms at tt, 3.9 ms at
+ss_cold and 3.4 ms at ff_hot, and VOUT reaches 0.8 V after 17.2, 26.8 and
+14.2 ms. The straps were at 10000 in these runs, and the sequencer was reset.
+
+6.3 Offset before and after trim
+--------------------------------
+
+The histogram gives the worst held offset of both comparators after trim,
+for the 10 mismatch samples of each corner. The curves give the untrimmed
+offset's spread at mid code, from the sigma over the 10 samples at tt.
+
+.. image:: offset_trim.png
+
+The sense side of each comparator carries a 2-unit segment that is on only
+outside test mode, so that a switch turns off after its current has reversed
+rather than before. On the nominal extracted core the model bench measured
+the threshold 0.69 mV late at tt and 0.73 mV late at ss_cold, and 0.67 mV
+early at ff_hot, where the drift to 70 C is negative. The held offset
+therefore includes that shift together with the drift over supply and
+temperature from the trim point.
+
+7. Trim procedure
+=================
+
+The trim is made once per part, on the tester, with the transducer idle.
+Both codes are searched at the same time.
+
+1. Force VOUT to 0.9 V at 27 C, with TRIM and CLK low.
+2. Hold RST_N low, then release it.
+3. Wait until the 1 uF output has settled, then raise TRIM between two
+   clock edges.
+4. Clock 25 cycles at 100 kHz. TM is high while the search runs, which
+   clamps both switch gates low and shorts each comparator's inputs.
+5. Read CODE1, CODE2 and DONE after DONE has risen.
+6. Program STRAP1 and STRAP2 with the codes, and hold TRIM low in the field.
+
+The timing below is the one that the sign-off benches apply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Event
+     - Time
+     - Note
+   * - VOUT forced, ramp 0 to 0.9 V
+     - 0 to 50 us
+     - through 20 Ohm
+   * - RST_N released (100 ns edge)
+     - 100 us
+     - low before
+   * - First rising edge of CLK
+     - 5 us
+     - period 10 us, 100 ns edges
+   * - TRIM raised (100 ns edge)
+     - 400 us
+     - between two rising edges
+   * - DONE high
+     - about 655 us
+     - 25 clocks after TRIM
+   * - CODE1, CODE2, DONE read
+     - 695 us
+     -
+
+Each bit takes five clocks: two to settle and three decisions, of which the
+majority decides. The forced supply draws 0.74 to 0.75 uA at tt, 0.54 uA at
+ss_cold and 1.01 to 1.05 uA at ff_hot during the search. The pins are driven
+through 1 kOhm into 1 pF in the benches.
+
+8. Real-number model
+====================
+
+rtl/hv_rect_model.sv computes the bridge's steady state by charge
+conservation, after section III of the conference paper that compares active
+full-bridge and voltage-doubler rectifiers for microwatt piezoelectric
+harvesters. It solves equations (1) to (5) for VPE, the conduction time, the
+switch VDS at peak current, VOUT and power efficiency, with these extensions:
+
+- the balance carries the comparators' current, the current lost elsewhere
+  from VOUT and 4 f Q for the charge Q returned per half-cycle, and the input
+  power 2 f Q,
+- the switch drop is VDS / I and the PMOS drop a table, both against
+  current and VOUT,
+- CP is left at equation (2)'s VPE when conduction ends, the 1 uF output
+  ripples through each conduction, and CP's share of the current is taken
+  from the bridge,
+- the input power is the forward energy, as the harvest bench measures it.
+
+Its parameters come from block simulations of the extracted core at each
+corner, at five forced VOUT levels. The model bench then compares it with its
+own transistor harvest at IP = 150 uA and ILoad = 20 uA. The table below
+gives each term beside the transistor figure that it stands for.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Figure
+     - tt, model
+     - tt, extracted
+     - ss_cold, model
+     - ss_cold, extracted
+     - ff_hot, model
+     - ff_hot, extracted
+   * - Mean VOUT
+     - 0.922 V
+     - 0.923 V
+     - 0.805 V
+     - 0.806 V
+     - 1.033 V
+     - 1.036 V
+   * - Peak of \|VP - VN\|
+     - 0.941 V
+     - 0.943 V
+     - 0.844 V
+     - 0.844 V
+     - 1.053 V
+     - 1.056 V
+   * - Comparator current
+     - 0.486 uA
+     - 0.490 uA
+     - 0.192 uA
+     - 0.193 uA
+     - 0.965 uA
+     - 0.971 uA
+   * - Returned charge per cycle
+     - 0.063 nC
+     - 0.069 nC
+     - 0.083 nC
+     - 0.087 nC
+     - 0.00002 nC
+     - 0.00002 nC
+   * - Forward input current
+     - 20.49 uA
+     - 20.43 uA
+     - 20.20 uA
+     - 20.14 uA
+     - 21.01 uA
+     - 20.94 uA
+   * - Forward input power
+     - 19.10 uW
+     - 19.04 uW
+     - 16.99 uW
+     - 16.90 uW
+     - 21.85 uW
+     - 21.81 uW
+   * - Power efficiency
+     - 96.5 %
+     - 97.0 %
+     - 94.8 %
+     - 95.4 %
+     - 94.6 %
+     - 95.0 %
+
+The model's conduction time is 0.78, 0.79 and 0.76 ms per half-cycle at tt,
+ss_cold and ff_hot, with a switch drop at peak current of 11.6, 29.4 and
+8.5 mV. Equation (5) as printed, with VPE for the whole conduction, gives
+95.9, 96.9 and 93.6 %.
+
+9. Area and runs
+================
+
+The core and the sequencer have the following areas.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Block
+     - Size
+     - Note
+   * - hv_core, drawn
+     - 750.64 x 95.46 um, 71604 um2
+     - 424 extracted MOSFETs, 4.0 pF of wiring
+   * - hv_trimseq, routed
+     - 70 x 70 um die, 4900 um2
+     - core 3416 um2 at 52.7 % utilisation, 208 cells
+
+.. image:: hv_core_layout.png
+
+.. image:: hv_trimseq_routed.png
+
+The figures of sections 5, 6.2, 6.3, 7 and 8 come from `signoff run
+signoff/hosvane.toml` in ``.ci/run`` on a clean clone of commit 97d2f5f.
+Section 6.1 and its table come from ``make model-sweep`` at commit bfcb265,
+which doc/data/model_sweep.csv holds. The plots are drawn by
+doc/datasheet_plots.py (``make datasheet-plots``) from that table and from
+doc/data/signoff_values.csv, the sign-off run's values.
