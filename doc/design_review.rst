@@ -45,7 +45,7 @@ The table lists every finding with its current status.
      - Harvest rows eta, veff, function and stability, 5 trimmed samples at
        every corner: met (worst eta 90.5 %, worst mean VOUT 0.805 V, no extra
        edges). The reverse charge in the charge balance belongs to the model,
-       which is not built yet.
+       which carries it as DR16 found (model_eta met at every corner).
    * - DR2
      - The bias-free stack carries about 2600 times more current at ff_hot
        than at ss_cold, so sizing for one corner breaks the other.
@@ -81,7 +81,9 @@ The table lists every finding with its current status.
      - Input power counts forward energy only. The harvest bench prints the
        returned charge per cycle.
      - tests/test_measure_harvest.py, a known reverse current whose forward
-       and net powers differ: passes. model_eta is pending.
+       and net powers differ: passes. The model takes forward power too, and
+       model_eta on the extracted core: met, 0.47, 0.60 and 0.44 points at
+       tt, ss_cold and ff_hot.
    * - DR6
      - At start-up at ss_cold the stack carries picoamperes, the switch gates
        stay high, and VOUT stalls near 0.5 V.
@@ -99,14 +101,22 @@ The table lists every finding with its current status.
      - TM is TRIM and searching, combinationally. T1 and T2 follow the straps
        whenever TRIM is low, and CODE1 and CODE2 hold the result.
      - tests/rtl/tb_trim_low.sv, 4000 random flop states with TRIM low: no
-       miss. startup with straps at 10000: met. seq_reset and seq_bench are
-       pending.
+       miss. startup with straps at 10000: met. seq_bench (200 forced flop
+       states with TRIM low among 681 cases): 0 failures. seq_reset: 0
+       unknown outputs in 288 cases, with 48 listed misses where RST_N is
+       low from time zero and the clock is stopped, which Icarus cannot
+       reset on an edge.
    * - DR8
      - Three planted faults of the first plan could not fail their rows.
      - serious
      - Reversed trim bus, switch width 0.2 for 20, and a flipped vote in the
        sequencer bench.
-     - Not built yet. All four faults stand on the pending list.
+     - Four [[fault]] entries. Inverted trim bus on offset_trimmed and the
+       layout fault on LVS: caught. The switch-width slip became a length
+       slip (DR15). The last decision for the majority, against 64 cases
+       whose comparator model flips the third vote at a bit at least 3 codes
+       from balance: seq_bench fails with exactly those 64, and balances at
+       codes 0 and 31 and on every boundary are in the bench.
    * - DR9
      - In test mode the shorted sense pins turn on the PMOS pair and the
        switches, and several mA in the VSS wiring move the offset being
@@ -179,9 +189,15 @@ The table lists every finding with its current status.
      - The planted switch-width slip gives fingers below the kit's smallest
        width, so ngspice stops, and a crash is no catch.
      - blocking
-     - A length slip (15 for 0.15 um) in hv_nsw and its layout, on
-       function_tt, with the model's figure recorded.
-     - Not built yet: it needs the model, and stands on the pending list.
+     - A length slip (15 for 0.15 um) in hv_nsw and its layout, with the
+       model's figure recorded. The layout script takes the switch's pitch
+       from the drawn device, so the slip stays DRC-clean and LVS matches.
+     - Under the slip VOUT only falls to 0.839 V at tt, nominal devices,
+       because the body diodes and the 3 to 4.5 kOhm switch carry the
+       current with about 0.25 V of drop, so function_tt (0.8 V) still holds.
+       veff falls to 77.3 %, and the [[fault]] entry is on veff: caught. The
+       model reads 81.6 % against 80.2 % on transistors under the slip, and
+       96.5 % against 97.0 % without it (design notes, section 15).
    * - DR16
      - The planned model loads the balance with 8 fP Q from a formula that
        overstates Q 2.5 to 3.3 times, which puts it 3.1 to 4.9 points under
@@ -189,7 +205,10 @@ The table lists every finding with its current status.
      - blocking
      - 4 fP Q in the balance and 2 fP Q in the input power, with Q from a
        turn-off simulation, and Ron and Icmp at the solved VOUT.
-     - Not built yet: model_eta stands on the pending list.
+     - The model bench takes Q from forced-VOUT cycles of the extracted core
+       and prints it beside the harvest's qrev_nc (0.063 against 0.069 nC a
+       cycle at tt, 0.083 against 0.087 nC at ss_cold). model_eta: met, 0.47,
+       0.60 and 0.44 points at tt, ss_cold and ff_hot.
 
 3. Runs named above
 ===================
@@ -204,4 +223,7 @@ outside CI with ``benches/blocks/run_cmp.sh`` (comparator) and
 ``make harvest-core`` (core at one corner) on the schematic. The corner files
 of those block runs put the kit's process section and the passive corner
 together. The harvest_core.sp cases of DR10 used the plain ff section with
-nominal passives.
+nominal passives. The status of DR1, DR5, DR7, DR8, DR15 and DR16 was
+brought up to date from ``.ci/run`` on a clean clone of commit 97d2f5f, and
+the fault figures of DR15 from ``signoff sim`` in a copy with the patch
+applied, which doc/design_notes.md names.

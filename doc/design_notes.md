@@ -345,3 +345,19 @@ The following failures were met while the model and its bench were built.
 | A constant Ron put the drop too high at low current | at a 0.6 V gate VN sinks under VSS and the switch's own source drive rises (97 mV at 100 uA, 24 mV at 10 uA) | VDS / I as a table against current |
 | At ss_cold the model read VOUT 0.721 V against 0.806 V (eta_err_pts 6.3) | the paper holds VOUT constant, so the peak's drops were taken from the mean VOUT, and at low VOUT the larger drops fed back | VOUT ripple, CP's level at the end of conduction for equation (2)'s VPE, and CP's share of the bridge current. VOUT then reads 0.805 V |
 | The model found no steady state at 1 and 3 uA, IP = 99 uA, ss_cold | its first start of conduction, at 0.6 of the half-cycle, asked for more swing than the half-cycle gives | the first start from equation (3) without drops, and a late start held short of the zero crossing while it settles |
+
+## 15. Switch-length fault
+
+tests/faults/switch_length_15.patch writes the switch's length as 15 for 0.15 um in xschem/hv_nsw.sch and in layout/hv_core.tcl. The layout script reads the strip pitch and the guard ring from the drawn device, so the long switch is wired like the short one, and `signoff run signoff/hv_core.toml --only lvs,drc` in a patched copy passed both checks with the core's outline unchanged. The slip was run with `signoff sim signoff/hosvane.toml harvest --corner tt --samples 0` and `... model --corner tt` in patched copies, and it is a [[fault]] entry of signoff/hosvane.toml.
+
+| Figure at tt, nominal devices | Without the slip | With the slip |
+|---|---|---|
+| Mean VOUT, extracted | 0.923 V | 0.839 V |
+| Peak of \|VP - VN\|, extracted | 0.943 V | 1.086 V |
+| veff, extracted | 97.9 % | 77.3 % |
+| Power efficiency, extracted | 97.0 % | 80.2 % |
+| Switch VDS / I at 100 uA and the corner's 0.857 V grid point, block simulation | 112 Ohm | 3106 Ohm |
+| Power efficiency, model | 96.5 % | 81.6 % |
+| Mean VOUT, model | 0.922 V | 0.910 V |
+
+The plan expected VOUT near 0.4 V and a fail of function_tt, but the body diodes and the weakened switch carry the bridge current with about 0.25 V of drop, so VOUT holds at 0.839 V and function_tt (0.8 V) is still met. The fault is therefore aimed at veff, which it fails in every sample (69.9 to 79.7 % over the three corners in the CI run). The model follows the slip in efficiency, but not in VOUT: with a switch of 3 kOhm the time constant with CP is 0.3 ms, so CP is no longer held through conduction, which the model assumes.
