@@ -59,10 +59,12 @@ Vcoil   relay_coil 0 pwl(0 1 {T_RELEASE:g} 1 {T_RELEASE + 1e-6:g} 0)
 """
 
 
-def analysis():
+def analysis(name="harvest", stop=T_STOP, probes="", measures=""):
+    """Transient and the waveform file in measure_harvest's column order."""
     return f"""
-save v(vp) v(vn) v(vout) i(vin) i(vddc) v(xdut.xcore.gn1) v(xdut.xcore.gn2)
-tran 2u {T_STOP:g} 0 {MAX_STEP:g}
+save v(vp) v(vn) v(vout) i(vin) i(vddc){probes} v(xdut.xcore.gn1) v(xdut.xcore.gn2)
+tran 2u {stop:g} 0 {MAX_STEP:g}
+{measures}
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
@@ -73,7 +75,7 @@ let i_in   = i(vin)
 let i_vddc = i(vddc)
 let gn1    = v(xdut.xcore.gn1)
 let gn2    = v(xdut.xcore.gn2)
-wrdata harvest.txt vp vn vout i_in i_vddc gn1 gn2
+wrdata {name}.txt vp vn vout i_in i_vddc gn1 gn2
 """
 
 
@@ -83,8 +85,7 @@ wrdata harvest.txt vp vn vout i_in i_vddc gn1 gn2
 
 def run(env, trimmed, ip_peak, iload, name="harvest"):
     """Harvest with the trimmed codes; figures of the window in steady state."""
-    analysis_lines = analysis().replace("wrdata harvest.txt", f"wrdata {name}.txt")
-    session.measure(env, trimmed, name, bench(ip_peak, iload), analysis_lines)
+    session.measure(env, trimmed, name, bench(ip_peak, iload), analysis(name))
     data = measure_harvest.load_waveform(env.run_dir / f"{name}.txt")
     figures = measure_harvest.measure(data, iload, *WINDOW, COUT, FREQUENCY)
 

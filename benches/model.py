@@ -119,22 +119,8 @@ Vin     vp_t vp 0
 
 def cycle_analysis(name):
     start, end = (cycle / FREQUENCY for cycle in CYCLE_WINDOW)
-    return f"""
-save v(vp) v(vn) v(vout) i(vin) i(vddc) i(vforce) v(xdut.xcore.gn1) v(xdut.xcore.gn2)
-tran 2u {end:g} 0 5u
-meas tran iforce_mean avg i(vforce) from={start:g} to={end:g}
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-let vp     = v(vp)
-let vn     = v(vn)
-let vout   = v(vout)
-let i_in   = i(vin)
-let i_vddc = i(vddc)
-let gn1    = v(xdut.xcore.gn1)
-let gn2    = v(xdut.xcore.gn2)
-wrdata {name}.txt vp vn vout i_in i_vddc gn1 gn2
-"""
+    return harvest.analysis(name, end, " i(vforce)",
+                            f"meas tran iforce_mean avg i(vforce) from={start:g} to={end:g}")
 
 
 def threshold_bench(vout):

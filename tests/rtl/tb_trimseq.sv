@@ -130,6 +130,14 @@ module tb_trimseq;
     return channel == 1 ? -cmp1.trim_mv(0) : -cmp2.trim_mv(0);
   endfunction
 
+  // Both comparators at random offsets over their trim span, 27 C
+  task automatic place_random();
+    for (int channel = 1; channel <= 2; channel++) begin
+      configure(channel, 0.0, 27.0, '0);
+      place(channel, uniform(span_low(channel), span_high(channel)), 27.0);
+    end
+  endtask
+
   task automatic reset_logic();
     launch();
     trim  = 1'b0;
@@ -291,10 +299,7 @@ module tb_trimseq;
     // TRIM dropped after each edge of a search, then a new search
     for (drop = 1; drop <= SEARCH_EDGES; drop++) begin
       name = $sformatf("trim dropped after edge %0d", drop);
-      for (int channel = 1; channel <= 2; channel++) begin
-        configure(channel, 0.0, 27.0, '0);
-        place(channel, uniform(span_low(channel), span_high(channel)), 27.0);
-      end
+      place_random();
       strap1 = $random(state);
       strap2 = $random(state);
       reset_logic();
@@ -321,10 +326,7 @@ module tb_trimseq;
     // TRIM low from random flop states, then a search
     for (int n = 0; n < STATE_SEARCHES; n++) begin
       name = $sformatf("trim low from state %0d", n);
-      for (int channel = 1; channel <= 2; channel++) begin
-        configure(channel, 0.0, 27.0, '0);
-        place(channel, uniform(span_low(channel), span_high(channel)), 27.0);
-      end
+      place_random();
       launch();
       trim       = 1'b0;
       strap1     = $random(state);
@@ -348,10 +350,7 @@ module tb_trimseq;
     // Reset during a search, then a new search
     for (drop = 1; drop <= SEARCH_EDGES; drop++) begin
       name = $sformatf("reset after edge %0d", drop);
-      for (int channel = 1; channel <= 2; channel++) begin
-        configure(channel, 0.0, 27.0, '0);
-        place(channel, uniform(span_low(channel), span_high(channel)), 27.0);
-      end
+      place_random();
       reset_logic();
       launch();
       trim = 1'b1;

@@ -346,6 +346,23 @@ The following failures were met while the model and its bench were built.
 | At ss_cold the model read VOUT 0.721 V against 0.806 V (eta_err_pts 6.3) | the paper holds VOUT constant, so the peak's drops were taken from the mean VOUT, and at low VOUT the larger drops fed back | VOUT ripple, CP's level at the end of conduction for equation (2)'s VPE, and CP's share of the bridge current. VOUT then reads 0.805 V |
 | The model found no steady state at 1 and 3 uA, IP = 99 uA, ss_cold | its first start of conduction, at 0.6 of the half-cycle, asked for more swing than the half-cycle gives | the first start from equation (3) without drops, and a late start held short of the zero crossing while it settles |
 
+The model bench printed the figures below in the CI run of section 16, each term of the model beside the transistor figure that it stands for. The returned charge is per cycle, twice the model's Q.
+
+| Figure | tt, model | tt, extracted | ss_cold, model | ss_cold, extracted | ff_hot, model | ff_hot, extracted |
+|---|---|---|---|---|---|---|
+| Mean VOUT | 0.922 V | 0.923 V | 0.805 V | 0.806 V | 1.033 V | 1.036 V |
+| Peak of \|VP - VN\| | 0.941 V | 0.943 V | 0.844 V | 0.844 V | 1.053 V | 1.056 V |
+| Comparator current | 0.486 uA | 0.490 uA | 0.192 uA | 0.193 uA | 0.965 uA | 0.971 uA |
+| Returned charge per cycle | 0.063 nC | 0.069 nC | 0.083 nC | 0.087 nC | 0.00002 nC | 0.00002 nC |
+| Current lost elsewhere | -0.005 uA | 0.0002 uA | -0.004 uA | 0.0001 uA | 0.049 uA | 0.054 uA |
+| Forward input power | 19.10 uW | 19.04 uW | 16.99 uW | 16.90 uW | 21.85 uW | 21.81 uW |
+| Power efficiency | 96.51 % | 96.99 % | 94.76 % | 95.36 % | 94.57 % | 95.01 % |
+| eta_err_pts | 0.47 | | 0.60 | | 0.44 | |
+
+The model reads 0.4 to 0.6 points low at every corner, because its forward input power is 0.2 to 0.5 % above the transistors'. Equation (5) as printed gives 95.9, 96.9 and 93.6 %, so it errs in both directions. The negative leakage at tt and ss_cold is the forced cycles' charge balance at the nA level, within the runs' numerical noise. The comparators' threshold on the nominal core was 0.69 mV late at tt, 0.73 mV late at ss_cold and 0.67 mV early at ff_hot.
+
+`make model-sweep` (commit bfcb265) checked three loads per IP on the extracted core at tt. The model was 0.4 to 1.5 points under the transistors and within 5 mV of their VOUT, and the largest differences were at the lightest loads, where the comparators' current is a tenth of the load or more.
+
 ## 15. Switch-length fault
 
 tests/faults/switch_length_15.patch writes the switch's length as 15 for 0.15 um in xschem/hv_nsw.sch and in layout/hv_core.tcl. The layout script reads the strip pitch and the guard ring from the drawn device, so the long switch is wired like the short one, and `signoff run signoff/hv_core.toml --only lvs,drc` in a patched copy passed both checks with the core's outline unchanged. The slip was run with `signoff sim signoff/hosvane.toml harvest --corner tt --samples 0` and `... model --corner tt` in patched copies, and it is a [[fault]] entry of signoff/hosvane.toml.
