@@ -131,10 +131,12 @@ low resistance and capacitance, 1.2 V, 70 C, IP + 10 %).
 5. Electrical characteristics
 =============================
 
-Rows with samples give the worst of their fixed-seed mismatch samples, each
-trimmed by the sequencer at 27 C and 0.9 V. Every transistor figure was
-simulated on the extracted layout of hv_core, with the kit's buffers
-extracted from the kit's own layout and the sequencer in Icarus.
+The table below gives every row of the specification with its limit and
+figure at each corner. Rows with samples give the worst of their fixed-seed
+mismatch samples, each trimmed by the sequencer at 27 C and 0.9 V. Every
+transistor figure was simulated on the extracted layout of hv_core, with the
+kit's buffers extracted from the kit's own layout and the sequencer in
+Icarus.
 
 .. list-table::
    :header-rows: 1
@@ -539,7 +541,7 @@ The core and the sequencer have the following areas.
 .. image:: hv_trimseq_routed.png
 
 The figures of sections 5, 6.2, 6.3, 7 and 8 come from `signoff run
-signoff/hosvane.toml` in ``.ci/run`` on a clean clone of commit 97d2f5f.
+signoff/hosvane.toml` in ``.ci/run`` on a clean clone of commit 7decdc3.
 Section 6.1 and its table come from ``make model-sweep`` at commit bfcb265,
 which doc/data/model_sweep.csv holds. The plots are drawn by
 doc/datasheet_plots.py (``make datasheet-plots``) from that table and from

@@ -224,6 +224,6 @@ outside CI with ``benches/blocks/run_cmp.sh`` (comparator) and
 of those block runs put the kit's process section and the passive corner
 together. The harvest_core.sp cases of DR10 used the plain ff section with
 nominal passives. The status of DR1, DR5, DR7, DR8, DR15 and DR16 was
-brought up to date from ``.ci/run`` on a clean clone of commit 97d2f5f, and
+brought up to date from ``.ci/run`` on a clean clone of commit 7decdc3, and
 the fault figures of DR15 from ``signoff sim`` in a copy with the patch
 applied, which doc/design_notes.md names.

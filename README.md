@@ -29,7 +29,7 @@ The real-number model rtl/hv_rect_model.sv takes its parameters from block simul
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/hosvane.toml` in `.ci/run` on a clean clone of commit 97d2f5f. Every transistor row is simulated on the extracted layout of hv_core, drawn by layout/hv_core.tcl, with the kit's buffers extracted from the kit's own layout and the sequencer in Icarus. Rows with samples give the worst of their fixed-seed mismatch samples, each trimmed by the sequencer at 27 C and 0.9 V. The model row compares the real-number model with a transistor harvest of the extracted core, and the sequencer rows come from its RTL in Icarus and from the stock OpenROAD flow.
+The figures below come from `signoff run signoff/hosvane.toml` in `.ci/run` on a clean clone of commit 7decdc3. Every transistor row is simulated on the extracted layout of hv_core, drawn by layout/hv_core.tcl, with the kit's buffers extracted from the kit's own layout and the sequencer in Icarus. Rows with samples give the worst of their fixed-seed mismatch samples, each trimmed by the sequencer at 27 C and 0.9 V. The model row compares the real-number model with a transistor harvest of the extracted core, and the sequencer rows come from its RTL in Icarus and from the stock OpenROAD flow.
 
 | Row | Limit | tt | ss_cold | ff_hot | Samples |
 |---|---|---|---|---|---|
@@ -50,7 +50,7 @@ The figures below come from `signoff run signoff/hosvane.toml` in `.ci/run` on a
 | Sequencer setup and hold slack, slow and fast corners, 5 % derate | ≥ 0 ns | 16.73 and 0.249 ns | | | flow |
 | Stretch: power efficiency, IP = 110 uA, ILoad = 5 uA (eta_light) | ≥ 75 % | 93.3 % | 94.8 % | 87.0 % | nominal |
 
-The core is 750.64 x 95.46 um (hv_core.area_um2 = 71604 um2), with 424 extracted MOSFETs and 4.0 pF of wiring capacitance, and the routed sequencer 70 x 70 um with 208 cells. The current drawn from VOUT other than the load and the comparators (leak_ua) is 0.0002 uA at tt, 0.0001 uA at ss_cold and 0.055 uA at ff_hot, where the core's own off-state current at 70 C remains. `signoff run signoff/hv_core.toml` ends SIGNOFF PASS: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match, and core_function on the extracted core alone. All four planted faults are caught: the inverted trim bus on offset_trimmed (code 1 at 0 or 31, 8.8 to 11.8 mV held), the switch length of 15 for 0.15 um on veff (69.9 to 79.7 %), the last decision for the majority on seq_bench (64 failures), and one unit of the layout's input pair off its drain wire on LVS. signoff/pending holds one unmet crossing outside the locked rows (VOUT at 0.6 V at ss, 0 C under a heavy load). The datasheet is doc/datasheet.rst.
+The core is 750.64 x 95.46 um (hv_core.area_um2 = 71604 um2), with 424 extracted MOSFETs and 4.0 pF of wiring capacitance, and the routed sequencer 70 x 70 um with 208 cells. The current drawn from VOUT other than the load and the comparators (leak_ua) is 0.0002 uA at tt, 0.0001 uA at ss_cold and 0.055 uA at ff_hot, where the core's own off-state current at 70 C remains. `signoff run signoff/hv_core.toml` ends SIGNOFF PASS: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match, and core_function on the extracted core alone. All four planted faults are caught: the inverted trim bus on offset_trimmed (code 1 at 0 or 31, 8.0 to 13.3 mV held in all 30 samples), the switch length of 15 for 0.15 um on veff (69.9 to 79.7 %), the last decision for the majority on seq_bench (64 failures), and one unit of the layout's input pair off its drain wire on LVS. signoff/pending holds one unmet crossing outside the locked rows (VOUT at 0.6 V at ss, 0 C under a heavy load). The datasheet is doc/datasheet.rst.
 
 ## 3. Layout
 

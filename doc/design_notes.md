@@ -212,7 +212,7 @@ The first extracted harvest run, with the pair still at 240 fingers, took about 
 
 ## 11. Runs
 
-The figures of sections 3 and 5 to 8 come from the runs below, all on the schematic of the leaf cells with the SPICE core and top above them. Sections 9 and 10 give their own runs, on the extracted core where they say so. The runs with the late segment at 2 units were made with the pair at nf = 6 and with the kit generator's junction areas in hv_pair and hv_nsw.
+Sections 12 to 16 give their own runs. The figures of sections 3 and 5 to 8 come from the runs below, all on the schematic of the leaf cells with the SPICE core and top above them. Sections 9 and 10 give their own runs, on the extracted core where they say so. The runs with the late segment at 2 units were made with the pair at nf = 6 and with the kit generator's junction areas in hv_pair and hv_nsw.
 
 | Run | Command | Schematic |
 |---|---|---|
@@ -377,4 +377,19 @@ tests/faults/switch_length_15.patch writes the switch's length as 15 for 0.15 um
 | Power efficiency, model | 96.5 % | 81.6 % |
 | Mean VOUT, model | 0.922 V | 0.910 V |
 
-The plan expected VOUT near 0.4 V and a fail of function_tt, but the body diodes and the weakened switch carry the bridge current with about 0.25 V of drop, so VOUT holds at 0.839 V and function_tt (0.8 V) is still met. The fault is therefore aimed at veff, which it fails in every sample (69.9 to 79.7 % over the three corners in the CI run). The model follows the slip in efficiency, but not in VOUT: with a switch of 3 kOhm the time constant with CP is 0.3 ms, so CP is no longer held through conduction, which the model assumes.
+The plan expected VOUT near 0.4 V and a fail of function_tt, but the body diodes and the weakened switch carry the bridge current with about 0.25 V of drop, so VOUT holds at 0.839 V and function_tt (0.8 V) is still met. The fault is therefore aimed at veff, which it fails in every sample (69.9 to 79.7 % over the 15 samples of the CI run of section 16). The model follows the slip in efficiency, but not in VOUT: with a switch of 3 kOhm the time constant with CP is 0.3 ms, so CP is no longer held through conduction, which the model assumes.
+
+## 16. Sign-off with the model, the sequencer and four faults
+
+`.ci/run` on a clean clone of commit 7decdc3, with ../shared beside it, an empty HOME and CI=true, exited 0 in 3154 s on 8 cores. `signoff run signoff/hosvane.toml` ended SIGNOFF PASS, with the spec check (15 of 15 rows) in 1588 s and the faults (3 of 3 caught) in 1444 s, and `signoff run signoff/hv_core.toml` ended SIGNOFF PASS. The tests gave 61 passed, 0 failed. The figures of every row equal those of the README's table, and the values of an earlier run at commit 97d2f5f, interrupted in its fault check, were the same but for the fifth digit of model_eta.
+
+The faults were caught as follows.
+
+| Fault | Row | Figures under the fault |
+|---|---|---|
+| Inverted trim bus | offset_trimmed | code 1 at 31 in 28 samples and at 0 in 2, held offset 7.97 to 13.30 mV |
+| Switch length 15 for 0.15 um | veff | 69.9 to 79.7 % over 15 samples |
+| Last decision for the majority | seq_bench | 64 failures of 681 cases, the third-vote cases |
+| Input-pair unit off its drain wire | hv_core lvs | LVS mismatch |
+
+The run misses the 30-minute aim. Most of its time is CPU in two places: the offset bench's 30 samples, each a trim of 47 s at tt and four measurement processes of 20 to 60 s, and the trim-bus fault, which reruns all 30 samples while signoff gives each of the three faults two jobs. The offset bench runs its four measurement processes side by side, which keeps the cores busy in the fault check but does not cut its CPU time.
