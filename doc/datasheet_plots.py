@@ -126,17 +126,18 @@ def offset_plot(values, run, output):
     stack = [samples(values, "offset_trimmed", corner) for corner in CORNERS]
     count = sum(len(group) for group in stack)
     axes.hist(stack, bins=bins, stacked=True, color=[COLOURS[c] for c in CORNERS],
-              label=[f"trimmed, {c} ({len(g)})" for c, g in zip(CORNERS, stack)])
+              label=[f"trimmed, worst held over 0.6-1.2 V, 0-70 C, {c} ({len(g)})"
+                     for c, g in zip(CORNERS, stack)])
     grid = [0.02 * k for k in range(0, 201)]
     for number, style in ((1, "-"), (2, "--")):
         sigma = samples(values, f"offset_raw_sigma_{number}", "tt,")[0]
         density = [2.0 / (sigma * math.sqrt(2 * math.pi)) * math.exp(-0.5 * (x / sigma) ** 2)
                    for x in grid]
         axes.plot(grid, [count * width * d for d in density], style, color="black", linewidth=1,
-                  label=f"untrimmed, comparator {number}, sigma {sigma:.2f} mV at tt")
+                  label=f"untrimmed at mid code, 27 C, comparator {number}, sigma {sigma:.2f} mV")
     axes.axvline(3.0, color="grey", linewidth=0.8)
     axes.set_xlim(0, 4)
-    axes.set_xlabel("|Offset| (mV): trimmed, worst held over 0.6 to 1.2 V and 0 to 70 C; untrimmed, mid code, 27 C")
+    axes.set_xlabel("|Offset| (mV)")
     axes.set_ylabel("Samples")
     axes.legend(fontsize=6)
     axes.grid(True, linewidth=0.3)
