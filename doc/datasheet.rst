@@ -540,8 +540,10 @@ The core and the sequencer have the following areas.
 
 .. image:: hv_trimseq_routed.png
 
-The figures of sections 5, 6.2, 6.3, 7 and 8 come from `signoff run
-signoff/hosvane.toml` in ``.ci/run`` on a clean clone of commit 7decdc3.
+The figures of sections 5, 6.2, 6.3, 7 and 8 come from ``signoff run
+signoff/hosvane.toml`` in ``.ci/run`` on a clean clone of commit 7decdc3.
+Their transistor figures were simulated on the extracted core, and the
+model's figures are marked as such.
 Section 6.1 and its table come from ``make model-sweep`` at commit bfcb265,
 which doc/data/model_sweep.csv holds. The plots are drawn by
 doc/datasheet_plots.py (``make datasheet-plots``) from that table and from
