@@ -27,7 +27,6 @@ IP_DEFAULT    = 150e-6
 ILOAD_DEFAULT = 20e-6
 FREQUENCY     = 200.0
 CP            = 100e-9
-OMEGA         = 2.0 * math.pi * FREQUENCY
 
 # VOUT grid of the block simulations, from the supply's floor up to just
 # under the transducer's open-circuit peak, where the bridge still conducts
@@ -159,7 +158,7 @@ def drop_figures(env, trimmed, name, vout):
                              expect=drop_expect())
     rows = []
     for point, current in enumerate(CURRENTS):
-        vp, vn, vo = (values[f"{name}_{point}"] for name in ("vp", "vn", "vo"))
+        vp, vn, vo = (values[f"{key}_{point}"] for key in ("vp", "vn", "vo"))
         rows.append({
             "current": current,
             "i_in": values[f"ii_{point}"],
@@ -182,7 +181,7 @@ def cycle_figures(env, trimmed, name, vout, ip_peak):
     delivered = values["iforce_mean"]
     if delivered <= 0.0:
         raise session.SimulationError(f"{name}: the bridge delivers nothing at VOUT = {vout:g} V")
-    figures = measure_harvest.measure(data, delivered, *CYCLE_WINDOW, 1e-6, FREQUENCY)
+    figures = measure_harvest.measure(data, delivered, *CYCLE_WINDOW, harvest.COUT, FREQUENCY)
     return {
         "icmp": 1e-6 * figures["icmp_ua"],
         "qrev": 0.5e-9 * figures["qrev_nc"],        # per half-cycle
@@ -366,14 +365,14 @@ def main():
         print(f"pdrop_mv_{tag} = {1e3 * np.interp(RON_CURRENT, CURRENTS, [r['pdrop'] for r in point['rows']]):.6g}")
 
     # Each model term beside the transistor figure it stands for. The model's
-    # qrev is per half-cycle, the bench's per cycle.
+    # returned charge is per half-cycle, the bench's per cycle.
     print(f"model_vpe_v = {model['vpe_v']:.6g}")
     print(f"tran_peak_v = {100.0 * tran['vout_v'] / tran['veff_pct']:.6g}")
     print(f"model_vout_v = {model['vout_v']:.6g}")
     print(f"tran_vout_v = {tran['vout_v']:.6g}")
     print(f"model_icmp_ua = {model['icmp_ua']:.6g}")
     print(f"tran_icmp_ua = {tran['icmp_ua']:.6g}")
-    print(f"model_qrev_nc = {2.0 * model['qrev_nc']:.6g}")
+    print(f"model_qrev_nc = {2.0 * model['qhalf_nc']:.6g}")
     print(f"tran_qrev_nc = {tran['qrev_nc']:.6g}")
     print(f"model_leak_ua = {model['ileak_ua']:.6g}")
     print(f"tran_leak_ua = {tran['leak_ua']:.6g}")

@@ -25,7 +25,7 @@ module hv_rect_model_run;
     $display("v_end_v = %.6f", model.v_end);
     $display("ron_ohm = %.6f", model.ron_at);
     $display("icmp_ua = %.6f", 1e6 * model.icmp_at);
-    $display("qrev_nc = %.6f", 1e9 * model.qrev_at);
+    $display("qhalf_nc = %.6f", 1e9 * model.qrev_at);
     $display("ileak_ua = %.6f", 1e6 * model.ileak_at);
     $display("ifwd_ua = %.6f", 1e6 * model.i_forward);
     $display("pin_uw = %.6f", 1e6 * model.p_in);
@@ -52,7 +52,7 @@ module hv_rect_model_run;
     // Load sweep from light load down to the VOUT floor
     if (!$value$plusargs("step=%f", step)) step = 1e-6;
     if (!$value$plusargs("floor=%f", vout_floor)) vout_floor = 0.6;
-    $display("# iload_ua vout_v vpe_v t_conduct_ms icmp_ua qrev_nc pin_uw eta_pct");
+    $display("# iload_ua vout_v vpe_v t_conduct_ms icmp_ua qhalf_nc pin_uw eta_pct");
     for (iload = step; iload < ip; iload += step) begin
       model.settle(ip, iload);
       if (!model.solved || model.vout < vout_floor) break;

@@ -138,6 +138,16 @@ module tb_trimseq;
     end
   endtask
 
+  // A fresh search run for the given number of clock edges
+  task automatic search_for(input int edges);
+    reset_logic();
+    launch();
+    trim = 1'b1;
+    repeat (edges)
+      @(posedge clk);
+    #(LAUNCH_NS);
+  endtask
+
   task automatic reset_logic();
     launch();
     trim  = 1'b0;
@@ -302,12 +312,7 @@ module tb_trimseq;
       place_random();
       strap1 = $random(state);
       strap2 = $random(state);
-      reset_logic();
-      launch();
-      trim = 1'b1;
-      repeat (drop)
-        @(posedge clk);
-      #(LAUNCH_NS);
+      search_for(drop);
       trim = 1'b0;
       #1;
       check_follow(name, "at the drop");
@@ -351,12 +356,7 @@ module tb_trimseq;
     for (drop = 1; drop <= SEARCH_EDGES; drop++) begin
       name = $sformatf("reset after edge %0d", drop);
       place_random();
-      reset_logic();
-      launch();
-      trim = 1'b1;
-      repeat (drop)
-        @(posedge clk);
-      #(LAUNCH_NS);
+      search_for(drop);
       rst_n = 1'b0;
       #1;
       if (code1 !== '0 || code2 !== '0 || done !== 1'b0 || tm !== 1'b0 || t1 !== '0 || t2 !== '0)
