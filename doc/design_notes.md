@@ -392,4 +392,4 @@ The faults were caught as follows.
 | Last decision for the majority | seq_bench | 64 failures of 681 cases, the third-vote cases |
 | Input-pair unit off its drain wire | hv_core lvs | LVS mismatch |
 
-A second `.ci/run`, on a clean clone of commit 5b84479 (later commits change only documents and the plot script's labels), exited 0 in 2646 s (spec 1318 s, faults 1216 s) with both configurations at SIGNOFF PASS, 61 tests passed and every value equal to the first. Both runs miss the 30-minute aim. Most of its time is CPU in two places: the offset bench's 30 samples, each a trim of 47 s at tt and four measurement processes of 20 to 60 s, and the trim-bus fault, which reruns all 30 samples while signoff gives each of the three faults two jobs. The offset bench runs its four measurement processes side by side, which keeps the cores busy in the fault check but does not cut its CPU time.
+A second `.ci/run`, on a clean clone of commit 5b84479 (later commits change only documents and the plot script's labels), exited 0 in 2646 s (spec 1318 s, faults 1216 s) with both configurations at SIGNOFF PASS, 61 tests passed and every value equal to the first. A third, on a clean clone of commit 2d6466e after a last review of the change (names in the model bench and one task in the sequencer testbench), exited 0 in 2275 s (spec 1090 s, faults 1080 s), again with both configurations at SIGNOFF PASS, 61 tests passed and the same values. All three runs miss the 30-minute aim. Most of its time is CPU in two places: the offset bench's 30 samples, each a trim of 47 s at tt and four measurement processes of 20 to 60 s, and the trim-bus fault, which reruns all 30 samples while signoff gives each of the three faults two jobs. The offset bench runs its four measurement processes side by side, which keeps the cores busy in the fault check but does not cut its CPU time.
