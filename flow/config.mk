@@ -31,6 +31,9 @@ export DIE_AREA           = 0 0 70 70
 export CORE_AREA          = 5 5 65 65
 export PLACE_DENSITY      = 0.55
 
+# Pins face the core and the macro's lower edge, see pins.tcl
+export IO_CONSTRAINTS     = $(FLOW_DIR)/io_constraints.tcl
+
 # ---- Reports -----------------------------------------------------------------
 
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_slack.tcl

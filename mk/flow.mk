@@ -9,6 +9,7 @@ PYTHON_EXE ?= python3
 FLOW_RUN   ?= $(BUILD)/flow
 FLOW_GDS   := $(FLOW_RUN)/spec/seqflow/tt/orfs/results/sky130hd/hv_trimseq/base/6_final.gds
 FLOW_NEEDS := rtl/hv_trimseq.sv flow/config.mk flow/constraint.sdc flow/corner_slack.tcl \
+              flow/pins.tcl flow/io_constraints.tcl \
               benches/seqflow.py
 
 .PHONY: flow flow-png
