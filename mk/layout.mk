@@ -39,4 +39,4 @@ core: layout $(BUILD)/hv_core_schematic.spice
 .PHONY: layout-png
 layout-png: layout
 	klayout -zz -rd gds=$(LAYOUT_RUN)/hv_core.gds -rd png=doc/hv_core_layout.png \
-	    -r layout/hv_core_png.py
+	    -r layout/layout_png.py

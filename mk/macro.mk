@@ -7,6 +7,7 @@ FLOW_ODB    := $(FLOW_RUN)/spec/seqflow/tt/orfs/results/sky130hd/hv_trimseq/base
 KIT_SPICE   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .PHONY: macro macro-schematic
+all: macro
 
 macro-schematic: $(BUILD)/hosvane_schematic.spice
 
@@ -46,3 +47,8 @@ $(MACRO_GDS): layout/hosvane.tcl flow/pins.tcl $(LAYOUT_RUN)/hv_core.gds $(FLOW_
 	@test -s $(MACRO_RUN)/layout/hosvane.gds || { echo "macro: no GDS, see $(MACRO_RUN)/layout/hosvane.log"; exit 1; }
 	@test -s $(MACRO_RUN)/layout/hosvane.lef || { echo "macro: no LEF, see $(MACRO_RUN)/layout/hosvane.log"; exit 1; }
 	cp $(MACRO_RUN)/layout/hosvane.gds $(MACRO_RUN)/layout/hosvane.lef $(MACRO_RUN)/
+
+# Layout picture for the docs, committed as doc/hosvane_layout.png
+.PHONY: macro-png
+macro-png: $(MACRO_GDS)
+	klayout -zz -rd gds=$(MACRO_GDS) -rd png=doc/hosvane_layout.png -r layout/layout_png.py

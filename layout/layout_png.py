@@ -1,7 +1,7 @@
 # ==============================================================================
-# hv_core_png.py  Layout picture of the drawn core for the docs
+# layout_png.py  Layout picture of a drawn cell for the docs
 # ==============================================================================
-# Run by make layout-png, which gives gds and png with -rd
+# Run by make layout-png and macro-png, which give gds and png with -rd
 
 import os
 
@@ -29,7 +29,7 @@ while not layer.at_end():
     view.set_layer_properties(layer, properties)
     layer.next()
 
-# Picture in the core's own aspect, with a small margin
+# Picture in the cell's own aspect, with a small margin
 box = view.cellview(0).cell.dbbox().enlarged(4.0, 4.0)
 view.zoom_box(box)
 height = int(WIDTH * box.height() / box.width()) + 1
