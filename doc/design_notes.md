@@ -393,3 +393,24 @@ The faults were caught as follows.
 | Input-pair unit off its drain wire | hv_core lvs | LVS mismatch |
 
 A second `.ci/run`, on a clean clone of commit 5b84479 (later commits change only documents and the plot script's labels), exited 0 in 2646 s (spec 1318 s, faults 1216 s) with both configurations at SIGNOFF PASS, 61 tests passed and every value equal to the first. A third, on a clean clone of commit 2d6466e after a last review of the change (names in the model bench and one task in the sequencer testbench), exited 0 in 2275 s (spec 1090 s, faults 1080 s), again with both configurations at SIGNOFF PASS, 61 tests passed and the same values. All three runs miss the 30-minute aim. Most of its time is CPU in two places: the offset bench's 30 samples, each a trim of 47 s at tt and four measurement processes of 20 to 60 s, and the trim-bus fault, which reruns all 30 samples while signoff gives each of the three faults two jobs. The offset bench runs its four measurement processes side by side, which keeps the cores busy in the fault check but does not cut its CPU time.
+
+## 17. Drawn macro
+
+layout/hosvane.tcl places the built hv_core, the routed sequencer from `make flow` and 24 kit buf_1 cells in two rows with taps, and wires them with straight metal2 and metal3 runs. The sequencer's pins are fixed by flow/pins.tcl, which the flow's IO constraints and the layout script both read, so each channel track lands on its pin. VOUT and VSS are metal5 straps from the left edge over the core's plate and VSS strap to the block's own stripes, and VDDC joins VOUT on metal4 between its line and the plate. VP and VN leave the pair's end bars on metal4 at the upper edge. `signoff run signoff/hosvane_top.toml --only drawn` at commit d401cdc passed DRC (Magic and the KLayout deck), LVS (2103 devices and 28 ports), the LEF check (831 x 138 um, 28 pins, no uncovered metal) and the extraction (5952 fF of wiring). The macro's area is 114678 um2.
+
+With its pins placed, the flow at commit d401cdc gives 207 cells, 0 route violations, 16.42 ns of setup slack and 0.261 ns of hold slack, against 208 cells, 16.73 and 0.249 ns with the pins where the placer put them.
+
+Failures met:
+- The first pin plan set its variables at file level, and the flow sources the IO constraints inside a procedure, so floorplan.tcl stopped on an unknown variable. The plan now lives in a namespace.
+- The first LEF carried an origin of (376, 72) um, because the script draws in the core's coordinates. The script now shifts every shape so that the lower left corner is the origin.
+
+## 18. TRIM default and the macro's recorded runs
+
+TRIM has a weak pull-down inside the macro, nfet_01v8 W = 0.42 um, L = 8 um with its gate on VOUT (spice/hosvane_macro.spice). A DC run of the device alone gave about 0.6 uA at 0.9 V and tt, and tens of nA at 0.6 V, ss, 0 C. The following runs were made on the macro's schematic with the sequencer as the flow's transistors (`signoff sim ... --schematic`), not on the extracted layout.
+
+| Run | Target | Result |
+|---|---|---|
+| Start-up from VOUT = 0, TRIM open, IP = 150 uA, ILoad = 2 uA, tt | make top-startup | 0.8 V at 19.18 ms, TRIM at most 31.6 mV, TM at most 0.392 V |
+| Straps followed at VOUT = 0.6 V, ss_cold, two patterns | make top-straps | 22 checks passed, 0 failed |
+
+The top bench (`make top`) trims on the transistor sequencer and then harvests. Its harvest with about 2,000 logic MOSFETs was still running after 25 minutes at tt on the schematic, over the bench's 30-minute limit, so top_function stays on signoff/pending until the run is shortened or split. It was not run on the extracted macro.
