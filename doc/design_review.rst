@@ -227,3 +227,50 @@ nominal passives. The status of DR1, DR5, DR7, DR8, DR15 and DR16 was
 brought up to date from ``.ci/run`` on a clean clone of commit 7decdc3, and
 the fault figures of DR15 from ``signoff sim`` in a copy with the patch
 applied, which doc/design_notes.md names.
+
+Review of the signed-off core
+-----------------------------
+
+The findings below come from a review of the signed-off core. DR19 and DR20
+are answered by the drawn macro, with the runs that doc/design_notes.md
+sections 17 and 18 name. DR17, DR18 and DR21 are still open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Status
+   * - DR17
+     - serious
+     - At ss, 0 C the highest loads for VOUT of 0.6 V come from the model
+       alone, and the transistors collapse there.
+     - Model grid down to 0.3 V, transistor points at every corner.
+     - Open.
+   * - DR18
+     - serious
+     - VOUT reaches 1.27 V at ff_hot with light load, where nothing is
+       characterised.
+     - Characterise the highest VOUT and state it in the datasheet.
+     - Open.
+   * - DR19
+     - blocking for a hard macro
+     - No drawn macro, LEF or logic pins in a layout.
+     - layout/hosvane.tcl draws the macro, with its LEF and LVS netlist.
+     - DRC, LVS, LEF and extraction pass at commit d401cdc. The row
+       top_function is pending, because the bench's harvest on the
+       transistor sequencer outlasts its time limit.
+   * - DR20
+     - serious
+     - TRIM has no defined level inside the macro.
+     - Weak NMOS pull-down to harvest mode, gate on VOUT.
+     - Resolved on the schematic: start-up with TRIM open reaches 0.8 V in
+       19.18 ms at tt, with TRIM at most 31.6 mV.
+   * - DR21
+     - serious
+     - Efficiency counts the output capacitor's energy, and the offset row
+       hides a turn-off-only shift.
+     - Signed capacitor energy, held turn-off crossing printed.
+     - Open.

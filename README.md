@@ -58,6 +58,12 @@ hv_core places the bridge pair between the two comparators, each switch under it
 
 ![hv_core](doc/hv_core_layout.png)
 
+### 3.1 The macro
+
+The drawn macro hosvane (layout/hosvane.tcl, `make macro`) places hv_core, the sequencer routed by the stock flow and the 24 kit buffers, wired by straight metal2 and metal3 runs. It is 831 x 138 um. VOUT and VSS enter from the left edge on metal5, VP and VN leave the upper edge on metal4, and the logic pins sit on metal2 at the lower edge below the sequencer. TRIM has a weak pull-down to harvest mode inside. `signoff run signoff/hosvane_top.toml --only drawn` at commit d401cdc passed DRC, LVS (2103 devices), the LEF check and the extraction. Its row top_function is on signoff/pending, because the bench's harvest with the sequencer as transistors outlasts its 30-minute limit.
+
+![hosvane](doc/hosvane_layout.png)
+
 ## 4. Tools
 
 The project needs the following tools on the path. signoff is the sign-off tool, and only its verdict SIGNOFF PASS counts as signed off.
@@ -108,5 +114,10 @@ Each bench has a target at CORNER (tt, ss_cold or ff_hot, default tt), run throu
 | `make layout` | the drawn core, in build/layout |
 | `make crossings` | the block benches at the crossings of the corner ranges, outside CI |
 | `make datasheet-plots` | the datasheet's plots from doc/data (needs matplotlib) |
+| `make macro` | the drawn macro hosvane with its LEF and LVS netlist, in build/macro |
+| `make macro-png` | the macro's picture, doc/hosvane_layout.png |
+| `make top` | the drawn macro's bench: trim on the transistor sequencer, then harvest (signoff/hosvane_top.toml) |
+| `make top-startup` | start-up of the macro with TRIM open, at tt, outside CI |
+| `make top-straps` | the trim inputs following the straps at 0.6 V, ss_cold, outside CI |
 
 Continuous integration runs `.ci/run`, which builds from source, runs `signoff run` on every configuration in signoff/ and then the tests.
