@@ -54,44 +54,54 @@ supplied from VOUT.
 
 The macro's pins are listed below. Logic pins are referred to VOUT and VSS.
 
+The drawn macro is 831 x 138 um (114678 um2, from `signoff run
+signoff/hosvane_top.toml --only drawn` at commit d401cdc), with its lower left
+corner at the origin. Positions are pin centres in um from that corner.
+
 .. list-table::
    :header-rows: 1
-   :widths: 18 12 70
+   :widths: 18 10 10 22 40
 
    * - Pin
      - Direction
+     - Metal
+     - Position
      - Function
    * - VP, VN
      - analog
-     - Transducer terminals
+     - met4
+     - x = 348.4, 403.6; upper edge
+     - Transducer terminals, 2 um wide
    * - VOUT
      - supply
-     - Rectified output and the macro's own supply. An external 1 uF
-       capacitor is required.
-   * - VDDC
-     - supply
-     - Comparator supply, tied to VOUT at the top level
+     - met5
+     - y = 75.85; left edge
+     - Rectified output and the macro's only supply, 8.3 um wide. An
+       external 1 uF capacitor is required.
    * - VSS
      - ground
-     - Ground
-   * - CLK
+     - met5
+     - y = 50.5; left edge
+     - Ground, 7 um wide
+   * - TRIM, RST_N, CLK
      - input
-     - Tester clock in trim mode, 100 kHz
-   * - RST_N
-     - input
-     - Reset of the sequencer, active low
-   * - TRIM
-     - input
-     - Trim mode when high. When low, the trim follows the straps.
+     - met2
+     - x = 780.47, 781.85, 783.23; lower edge
+     - Trim mode when high (weak pull-down inside, about 0.6 uA at 0.9 V),
+       reset active low, tester clock at 100 kHz
    * - STRAP1[4:0], STRAP2[4:0]
      - input
-     - Held trim codes of comparators 1 and 2
-   * - CODE1[4:0], CODE2[4:0]
+     - met2
+     - x = 784.61 to 797.03, 1.38 um pitch; lower edge
+     - Held trim codes of comparators 1 and 2, bit 4 first
+   * - CODE1[4:0], CODE2[4:0], DONE
      - output
-     - Codes found by the search
-   * - DONE
-     - output
-     - High when the search is complete
+     - met2
+     - x = 799.755 to 818.155, 1.84 um pitch; lower edge
+     - Codes found by the search, bit 4 first, and DONE high at its end
+
+The simulation top of the models configuration has a separate comparator
+supply VDDC, which the drawn macro ties to VOUT inside.
 
 4. Operating conditions
 =======================
