@@ -39,8 +39,8 @@ BAND   = 0.1                # logic low below, high above 1 - BAND of VOUT
 # capacitor, a 20 us time constant. RST_N is low from the start, so every
 # flop takes its reset value on the level while VOUT rises. The clock runs
 # only for the search: one edge that starts it and 25 that make it, so that
-# the 250 us before TRIM rises cost few time steps. By then the output's
-# charging current is below 1 nA.
+# the 400 us before it cost few time steps. By then the output's charging
+# current is below 1 nA.
 T_RESET       = 380e-6              # RST_N released
 T_TRIM        = 400e-6              # TRIM raised
 T_FIRST_EDGE  = 405e-6              # first rising clock edge, mid-cycle
@@ -62,16 +62,16 @@ STARTUP_STOP    = 120e-3
 STARTUP_RELEASE = 0.5           # supervisor releases RST_N above this VOUT (V)
 
 # At ss, 0 C and 0.6 V the kit's cells work deep below threshold: a strap
-# took about 0.9 ms to reach the core through the sequencer's input buffer,
-# multiplexer, output delay buffer and the kit buffer. Each pattern is held
-# 2.5 ms and read over its last 100 us.
+# took 0.9 ms on the schematic and 1.9 ms on the extracted macro to reach the
+# core through the sequencer's input buffer, multiplexer, output delay buffer
+# and the kit buffer. Each pattern is held 5 ms and read over its last 100 us.
 STRAP_SUPPLY   = 0.6            # VOUT held (V)
 STRAP_PATTERNS = ((0b10101, 0b01010), (0b01010, 0b10101))
 T_STRAP_RESET  = 20e-6          # RST_N released
-T_STRAP_SWITCH = 2.5e-3         # straps move to the second pattern
-T_STRAP_READS  = (2.5e-3, 5e-3)
+T_STRAP_SWITCH = 5e-3           # straps move to the second pattern
+T_STRAP_READS  = (5e-3, 10e-3)
 STRAP_HOLD     = 100e-6         # each read covers the last 100 us before it
-T_STRAP_STOP   = 5e-3
+T_STRAP_STOP   = 10e-3
 STRAP_MAX_STEP = 10e-6
 
 TRIM_BUS = tuple([f"t{number}_{bit}" for number in (1, 2) for bit in range(4, -1, -1)]
@@ -139,7 +139,7 @@ def core_net(netlist_text, net):
 # ------------------------------------------------------------------------------
 
 def deck_head(env, title, defaults=None):
-    """Title, defaults, signoff header and netlist, then the kit cells if needed."""
+    """Title, defaults, signoff header and netlist, the kit cells if needed, KLU."""
     netlist_text = env.netlist.read_text(errors="replace")
     lines = [title, ""]
     if defaults:
@@ -149,6 +149,11 @@ def deck_head(env, title, defaults=None):
         kit_text = session.KIT_CELLS.read_text(errors="replace")
         kit_cells_needed(netlist_text, kit_text)
         lines.append(f".include {session.KIT_CELLS}")
+    # KLU solves the macro's matrix in half the time of Sparse 1.3 (39 s
+    # against 80 s for 2 ms of harvest on the schematic at tt). The trim gave
+    # the same figures with both, and the 70 ms harvest a mean VOUT 0.7 mV
+    # apart, from a different operating point of the idle transducer.
+    lines.append(".option klu")
     return "\n".join(lines) + "\n"
 
 
@@ -185,9 +190,11 @@ def edge(at, level_from, level_to):
 
     Each PWL point is a breakpoint of the transient. With the edge in one
     segment, ngspice stepped over it coarsely and the kit's flops took their
-    input on both clock edges (a toggle flop toggled twice a period); with a
-    breakpoint every 5 ns through the edge and a few after it they switch on
-    the rising edge alone, as with a 10 ns maximum step throughout.
+    input on both clock edges: a kit toggle flop toggled twice a period, and
+    the macro's search went wrong. With a breakpoint every 5 ns through the
+    edge and a few after it, the toggle flop switched on the rising edge alone,
+    as in a run with a 10 ns maximum step, and the macro's search found the
+    codes that the RTL finds at tt.
     """
     points = [(at + EDGE * k / EDGE_POINTS, level_from + (level_to - level_from) * k / EDGE_POINTS)
               for k in range(EDGE_POINTS + 1)]
@@ -674,7 +681,8 @@ def strap_delay(table, after):
                            & (time_axis[1:] > after))[0]
         if index.size:
             i = index[-1]
-            t = time_axis[i] - above[i] * (time_axis[i + 1] - time_axis[i]) / (above[i + 1] - above[i])
+            span = time_axis[i + 1] - time_axis[i]
+            t = time_axis[i] - above[i] * span / (above[i + 1] - above[i])
             latest = t if latest is None else max(latest, t)
     if latest is None:
         raise MeasureError("no trim input moves after the straps change")

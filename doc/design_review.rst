@@ -259,15 +259,15 @@ sections 17 and 18 name. DR17, DR18 and DR21 are still open.
      - blocking for a hard macro
      - No drawn macro, LEF or logic pins in a layout.
      - layout/hosvane.tcl draws the macro, with its LEF and LVS netlist.
-     - DRC, LVS, LEF and extraction pass at commit d401cdc. The row
-       top_function is pending, because the bench's harvest on the
-       transistor sequencer outlasts its time limit.
+     - DRC, LVS, LEF and extraction pass at commit d401cdc, and
+       top_function is met on the extracted macro at every corner (0.923,
+       0.806 and 1.036 V, ``signoff sim``, doc/design_notes.md section 18).
    * - DR20
      - serious
      - TRIM has no defined level inside the macro.
      - Weak NMOS pull-down to harvest mode, gate on VOUT.
-     - Resolved on the schematic: start-up with TRIM open reaches 0.8 V in
-       19.18 ms at tt, with TRIM at most 31.6 mV.
+     - Resolved: start-up with TRIM open reaches 0.8 V in 17.22 ms at tt on
+       the extracted macro, with TRIM at most 27 mV.
    * - DR21
      - serious
      - Efficiency counts the output capacitor's energy, and the offset row

@@ -5,10 +5,9 @@
 TOP_CONFIG ?= signoff/hosvane_top.toml
 TOP_RUN    ?= $(BUILD)/top
 
-# The drawn macro's GDS. Empty while layout/hosvane.tcl is unfinished: the
-# bench then runs on the schematic (--schematic). Set it to
-# $(BUILD)/macro/hosvane.gds once that target exists and [library] in
-# $(TOP_CONFIG) names it; the bench then runs on the extracted macro.
+# The drawn macro's GDS, made by macro.mk and named in [library] of
+# $(TOP_CONFIG): the bench runs on its extraction. With TOP_MACRO_GDS set
+# empty (make top TOP_MACRO_GDS=) it runs on the schematic (--schematic).
 TOP_MACRO_GDS ?= $(BUILD)/macro/hosvane.gds
 
 TOP_NEEDS := $(BUILD)/hosvane_schematic.spice $(TOP_MACRO_GDS)

@@ -413,4 +413,21 @@ TRIM has a weak pull-down inside the macro, nfet_01v8 W = 0.42 um, L = 8 um with
 | Start-up from VOUT = 0, TRIM open, IP = 150 uA, ILoad = 2 uA, tt | make top-startup | 0.8 V at 19.18 ms, TRIM at most 31.6 mV, TM at most 0.392 V |
 | Straps followed at VOUT = 0.6 V, ss_cold, two patterns | make top-straps | 22 checks passed, 0 failed |
 
-The top bench (`make top`) trims on the transistor sequencer and then harvests. Its harvest with about 2,000 logic MOSFETs was still running after 25 minutes at tt on the schematic, over the bench's 30-minute limit, so top_function stays on signoff/pending until the run is shortened or split. It was not run on the extracted macro.
+The same two runs on the extracted macro gave 0.8 V at 17.22 ms with TRIM at most 27 mV and TM at most 0.10 V, and 22 strap checks passed. On the schematic TM follows VOUT up to about 0.39 V while reset is held, because the logic cannot hold its levels at that supply, which is likely why its start is 2 ms slower. At ss_cold a strap change takes 1.9 ms to reach the core's trim inputs on the extracted macro, so each pattern is held 5 ms. A first version with 60 us holds failed every check.
+
+The top bench (`make top`, `signoff sim signoff/hosvane_top.toml top --corner CORNER`) trims on the transistor sequencer and then harvests. It was run on the extracted macro at each corner.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| code1 / code2 | 16 / 16 | 16 / 16 | 16 / 16 |
+| Search clocks | 25 | 25 | 25 |
+| TRIM pin current while high | 0.670 uA | 0.525 uA | 0.839 uA |
+| Mean VOUT (top_function) | 0.923 V | 0.806 V | 1.036 V |
+| Power efficiency | 96.98 % | 95.36 % | 95.00 % |
+| veff | 97.93 % | 95.54 % | 98.12 % |
+| Current drawn by the macro from VOUT | 0.49 uA | 0.19 uA | 1.03 uA |
+| Run time | 25m53s | 26m57s | 22m52s |
+
+Failures met:
+- With each 100 ns clock edge taken as one time step, ngspice stepped over the edge and the kit's flops also switched on falling edges, so DONE pulsed in mid-search. A single flop did the same, and did not with a 10 ns maximum step, so this is a simulation artefact. The clock edges now carry a time point every 5 ns.
+- The first tt run used the default solver, spent 13 minutes on the trim and was stopped by the 30-minute limit in its harvest. The bench now uses KLU, which halved the time with the same trim figures and a mean VOUT within 0.7 mV, and its limit is 45 minutes.
