@@ -18,14 +18,21 @@ RAW_SUPPLY    = 0.9
 RAW_TEMP      = 27.0
 
 # Sense ramp: fast to the edge of the fine span, then 5 mV/ms through it,
-# the slope of the real turn-off
+# the slope of the real turn-off. The coarse ramps (190 mV/ms) and the holds
+# were 0.5 and 0.3 ms; at 0.1 ms each the crossings moved by less than 1 uV
+# (doc/design_notes.md, section 19).
 SPAN_COARSE   = 25e-3
 SPAN_FINE     = 6e-3
-T_COARSE      = 0.5e-3
+T_COARSE      = 0.1e-3
 T_FINE        = 2.4e-3
-T_HOLD        = 0.3e-3
+T_HOLD        = 0.1e-3
 T_SWING       = 50e-6
 T_SETTLE      = 0.5e-3
+
+# Largest time step: 20 us is 0.1 mV of the fine ramp. The gate's edge at
+# the crossing is resolved by the solver's own error control, and the
+# crossings read within 2 uV of those with 10 us steps.
+MAX_STEP      = 20e-6
 
 
 # ------------------------------------------------------------------------------
@@ -110,7 +117,7 @@ Cout    vout 0 100n
 
 def analysis(timeline):
     lines = ["save v(vp) v(vn) v(vout) v(xdut.xcore.gn1) v(xdut.xcore.gn2)",
-             f"tran 1u {timeline.time:.9g} 0 10u"]
+             f"tran 1u {timeline.time:.9g} 0 {MAX_STEP:g}"]
     for name, comparator, edge, start, end, supply in timeline.windows:
         pin = "vp" if comparator == 1 else "vn"
         gate = f"v(xdut.xcore.gn{comparator})"
