@@ -36,3 +36,12 @@ startup: $(BENCH_NEEDS)
 # Offset at tt over more fixed-seed samples than the sign-off's 10, too long for CI
 offset-mc: $(BENCH_NEEDS)
 	$(call bench_run,offset,$(BENCH_RUN)/offset_mc_tt,--corner tt --samples $(OFFSET_SAMPLES))
+
+# Figures of two sign-off runs of the same samples side by side, after a
+# change to a bench's method: make compare-runs OLD=folder NEW=folder
+OLD ?=
+NEW ?= $(BUILD)/signoff/hosvane
+.PHONY: compare-runs
+compare-runs:
+	@test -n "$(OLD)" || { echo "compare-runs: OLD names the earlier run's folder"; exit 2; }
+	$(PYTHON) benches/compare_runs.py $(OLD) $(NEW)

@@ -119,5 +119,6 @@ Each bench has a target at CORNER (tt, ss_cold or ff_hot, default tt), run throu
 | `make top` | the drawn macro's bench: trim on the transistor sequencer, then harvest (signoff/hosvane_top.toml) |
 | `make top-startup` | start-up of the macro with TRIM open, at tt, outside CI |
 | `make top-straps` | the trim inputs following the straps at 0.6 V, ss_cold, outside CI |
+| `make compare-runs OLD=DIR` | each figure of two sign-off runs of the same samples side by side, and each bench's job minutes with `python3 benches/compare_runs.py --times`, after a change to a bench's method |
 
-Continuous integration runs `.ci/run`, which builds from source, runs `signoff run` on every configuration in signoff/ and then the tests.
+Continuous integration runs `.ci/run`, which builds from source, runs `signoff run` on every configuration in signoff/ side by side, each into a folder outside the project that is moved to build/signoff/NAME when it ends, prints each configuration's log, verdict and wall time, and then runs the tests.
