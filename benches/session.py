@@ -41,12 +41,9 @@ T_READ        = 695e-6             # CODE and DONE read
 T_STOP        = 700e-6
 SEARCH_CLOCKS = 25
 
-# Largest time step of the trim transient. Without it ngspice held every step
-# to the 100 ns print step, 7000 steps over 700 us. Between the clock's
-# edges, which are breakpoints, nothing moves faster than the comparators'
-# decision, so the steps may grow to 1 us there; the codes found are those of
-# the 100 ns steps (doc/design_notes.md, section 19).
-TRIM_MAX_STEP = 1e-6
+# The trim transient keeps the 100 ns print step as its largest step. With
+# 1 us steps the search found other codes in 2 of 30 mismatch samples
+# (doc/design_notes.md, section 19).
 
 # The relay's 20 Ohm and the 1 uF output settle with a 20 us time constant.
 # The search starts 350 us after the ramp, so that charging the output adds
@@ -293,7 +290,7 @@ set num_threads=1
 option temp={TEMP_TRIM:g}
 save v(vout) v(trim) v(done) v(code1_4) v(code1_3) v(code1_2) v(code1_1) v(code1_0)
 + v(code2_4) v(code2_3) v(code2_2) v(code2_1) v(code2_0) i(vforce) i(vddc)
-tran 100n {T_STOP:g} 0 {TRIM_MAX_STEP:g}
+tran 100n {T_STOP:g}
 meas tran done_level find v(done) at={T_READ:g}
 meas tran vout_level find v(vout) at={T_READ:g}
 meas tran search_start when v(trim)={VTRIM / 2:g} rise=1

@@ -431,3 +431,32 @@ The top bench (`make top`, `signoff sim signoff/hosvane_top.toml top --corner CO
 Failures met:
 - With each 100 ns clock edge taken as one time step, ngspice stepped over the edge and the kit's flops also switched on falling edges, so DONE pulsed in mid-search. A single flop did the same, and did not with a 10 ns maximum step, so this is a simulation artefact. The clock edges now carry a time point every 5 ns.
 - The first tt run used the default solver, spent 13 minutes on the trim and was stopped by the 30-minute limit in its harvest. The bench now uses KLU, which halved the time with the same trim figures and a mean VOUT within 0.7 mV, and its limit is 45 minutes.
+
+## 19. CI time: configurations side by side, shorter offset transients
+
+The `.ci/run` of commit ab76a53 did not end within CI's 120 minutes. On a clean clone of it on this machine, the spec check of hosvane.toml took 3158 s, and the CI record shows 3198 s for the spec check and 3072 s for the faults, run one configuration after another, before hosvane_top had finished. The same spec check took 1090 to 1318 s in the runs of section 16 with the same benches: one trim deck took 82 s alone here against 47 s then, and eight of them side by side took 145 s each, four 114 s each, so eight processes here do the work of about 4.5 processes alone.
+
+Job minutes of the ab76a53 run, from `python3 benches/compare_runs.py OLD NEW --times`, are wall minutes of each job under the load of the run, not CPU time. The offset bench had 30 jobs and 227 job minutes, each a trim and then four ngspice processes side by side (mid code, and 0, 27 and 70 C). The harvest bench had 19 jobs and 119 job minutes, the model bench 3 jobs and 32 minutes, the start-up deck 3 runs of about 8 minutes, and the sequencer's flow 3.2 minutes. In the faults check the trim-bus fault reran all 30 offset samples, two jobs at a time, and the switch-length fault the 15 harvest samples, also two at a time.
+
+What was changed:
+- `.ci/run` starts the configurations together, each into a folder outside the project that is moved to build/signoff/NAME when it ends, so that a fault's copy of the project holds no other configuration's half-written run, and it prints each configuration's wall time. The tests run beside them.
+- hosvane gets 12 jobs on 8 cores, so that each of its three faults gets four.
+- hosvane_top starts when hosvane's spec check has ended, and the other configurations run at nice 10. In a first side-by-side run at equal shares, the macro's trim alone took 1720 to 1948 s a corner, and the top bench hit its 45-minute limit at every corner. Its limit is now 60 minutes.
+- The offset bench's coarse ramps and holds took 0.5 and 0.3 ms around each 2.4 ms fine ramp, and now take 0.1 ms each. The fine ramp is unchanged at 5 mV/ms. The largest step is 20 us in place of 10 us, that is 0.1 mV of the fine ramp. A temperature deck simulates 35.9 ms in place of 50.3 ms.
+
+Side by side on the same decks, with signoff's start-up file and the samples' headers from the ab76a53 run:
+
+| Run | Old | New | Difference |
+|---|---|---|---|
+| Offset deck at 27 C, tt sample 2, three side by side | 83.0 s | 68.7 s with short ramps; 49.9 s with 20 us steps as well; 39.3 s with 40 us steps | crossings within 0.79 uV at 20 us, 1.69 uV at 40 us |
+| Offset decks at 0 C, ss_cold sample 3, and at 70 C, ff_hot sample 4, short ramps, 10 against 20 us steps | 91.3 and 89.0 s | 67.1 and 65.5 s | crossings within 1.2 uV |
+| Offset bench, tt sample 2, ss_cold sample 3, ff_hot sample 4, short ramps | trimmed 0.853291, 1.08779, 1.79415 mV | 0.853262, 1.08776, 1.79415 mV | codes equal; every printed figure within 0.05 uV |
+
+The first side-by-side CI run, of commit 35dea99 (stopped in its faults check), held the trim transient's step to 1 us as well and ran every offset sample at every corner with both changes. Against the ab76a53 run, in the 28 samples whose codes were equal, the untrimmed offsets moved by at most 0.34 uV and the held ones by at most 0.6 uV.
+
+Rejected on the way:
+- The trim transient with its step allowed to grow to 1 us between the clock's edges, about 40 % faster. In 3 pilot samples it found the same codes, but in the CI run it found code 15 for comparator 1 of tt sample 1 and code 14 of ss_cold sample 9, where the 100 ns steps give 16 and 16; the same offset bench then held 0.97 and 0.84 mV against 1.58 and 1.89 mV. A search decision in those samples changes with the simulation's step, so the trim keeps its 100 ns steps, and that the search settles to a code 1 or 2 LSB away from the best one in 2 of 30 samples is a finding for the comparator's settling after a code change, still to be analysed.
+- Time points every 100 ns through the search, from a source's corners, with 1 us steps before it: slower than the plain 100 ns steps, since each corner restarts the step.
+- KLU took 87 s on the trim deck against 82 s with the default solver. It halves the macro's trim (section 18) but not the core's.
+- A trim deck whose clock starts 35 us before TRIM was 30 % faster with the same codes. DONE is high before the first clock, so the measured end of the search moved, and the supply current moved by 0.7 %.
+- 40 us offset steps read up to 1.7 uV lower than 10 us steps, twice the shift of 20 us steps, for 22 % less time.
