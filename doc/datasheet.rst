@@ -266,14 +266,14 @@ Icarus.
      - flow
    * - Sequencer worst setup slack, slow and fast corners, 5 % derate (seq_setup)
      - ≥ 0
-     - 16.73 ns
+     - 16.42 ns
      -
      -
      -
      - flow
    * - Sequencer worst hold slack, slow and fast corners, 5 % derate (seq_hold)
      - ≥ 0
-     - 0.249 ns
+     - 0.261 ns
      -
      -
      -
@@ -544,14 +544,17 @@ The core and the sequencer have the following areas.
      - 424 extracted MOSFETs, 4.0 pF of wiring
    * - hv_trimseq, routed
      - 70 x 70 um die, 4900 um2
-     - core 3416 um2 at 52.7 % utilisation, 208 cells
+     - core 3416 um2 at 52.7 % utilisation, 207 cells
 
 .. image:: hv_core_layout.png
 
 .. image:: hv_trimseq_routed.png
 
 The figures of sections 5, 6.2, 6.3, 7 and 8 come from ``signoff run
-signoff/hosvane.toml`` in ``.ci/run`` on a clean clone of commit 7decdc3.
+signoff/hosvane.toml`` in ``.ci/run`` on a clean clone of commit 7decdc3,
+except the sequencer's slacks and cell count, which come from the same run
+in ``.ci/run`` on a clean clone of commit 2b2af5a, whose flow places the
+sequencer's pins for the macro.
 Their transistor figures were simulated on the extracted core, and the
 model's figures are marked as such.
 Section 6.1 and its table come from ``make model-sweep`` at commit bfcb265,

@@ -259,9 +259,11 @@ sections 17 and 18 name. DR17, DR18 and DR21 are still open.
      - blocking for a hard macro
      - No drawn macro, LEF or logic pins in a layout.
      - layout/hosvane.tcl draws the macro, with its LEF and LVS netlist.
-     - DRC, LVS, LEF and extraction pass at commit d401cdc, and
-       top_function is met on the extracted macro at every corner (0.923,
-       0.806 and 1.036 V, ``signoff sim``, doc/design_notes.md section 18).
+     - Resolved: ``signoff run signoff/hosvane_top.toml`` in ``.ci/run``
+       on a clean clone of commit 2b2af5a ended SIGNOFF PASS, with DRC,
+       LVS, the LEF check and extraction passed, and top_function met on
+       the extracted macro at every corner (0.923, 0.806 and 1.036 V,
+       doc/design_notes.md sections 18 and 19).
    * - DR20
      - serious
      - TRIM has no defined level inside the macro.

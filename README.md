@@ -29,7 +29,7 @@ The real-number model rtl/hv_rect_model.sv takes its parameters from block simul
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/hosvane.toml` in `.ci/run` on a clean clone of commit 7decdc3. Every transistor row is simulated on the extracted layout of hv_core, drawn by layout/hv_core.tcl, with the kit's buffers extracted from the kit's own layout and the sequencer in Icarus. Rows with samples give the worst of their fixed-seed mismatch samples, each trimmed by the sequencer at 27 C and 0.9 V. The model row compares the real-number model with a transistor harvest of the extracted core, and the sequencer rows come from its RTL in Icarus and from the stock OpenROAD flow.
+The figures below come from `signoff run signoff/hosvane.toml` in `.ci/run` on a clean clone of commit 2b2af5a. Every transistor row is simulated on the extracted layout of hv_core, drawn by layout/hv_core.tcl, with the kit's buffers extracted from the kit's own layout and the sequencer in Icarus. Rows with samples give the worst of their fixed-seed mismatch samples, each trimmed by the sequencer at 27 C and 0.9 V. The model row compares the real-number model with a transistor harvest of the extracted core, and the sequencer rows come from its RTL in Icarus and from the stock OpenROAD flow.
 
 | Row | Limit | tt | ss_cold | ff_hot | Samples |
 |---|---|---|---|---|---|
@@ -47,10 +47,10 @@ The figures below come from `signoff run signoff/hosvane.toml` in `.ci/run` on a
 | Sequencer testbench misses (seq_bench) | 0 | 0 of 681 | | | RTL |
 | Sequencer outputs unknown after reset (seq_reset) | 0 | 0 of 288 | | | RTL |
 | Sequencer routing violations (seq_route) | 0 | 0 | | | flow |
-| Sequencer setup and hold slack, slow and fast corners, 5 % derate | ≥ 0 ns | 16.73 and 0.249 ns | | | flow |
+| Sequencer setup and hold slack, slow and fast corners, 5 % derate | ≥ 0 ns | 16.42 and 0.261 ns | | | flow |
 | Stretch: power efficiency, IP = 110 uA, ILoad = 5 uA (eta_light) | ≥ 75 % | 93.3 % | 94.8 % | 87.0 % | nominal |
 
-The core is 750.64 x 95.46 um (hv_core.area_um2 = 71604 um2), with 424 extracted MOSFETs and 4.0 pF of wiring capacitance, and the routed sequencer 70 x 70 um with 208 cells. The current drawn from VOUT other than the load and the comparators (leak_ua) is 0.0002 uA at tt, 0.0001 uA at ss_cold and 0.055 uA at ff_hot, where the core's own off-state current at 70 C remains. `signoff run signoff/hv_core.toml` ends SIGNOFF PASS: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match, and core_function on the extracted core alone. All four planted faults are caught: the inverted trim bus on offset_trimmed (code 1 at 0 or 31, 8.0 to 13.3 mV held in all 30 samples), the switch length of 15 for 0.15 um on veff (69.9 to 79.7 %), the last decision for the majority on seq_bench (64 failures), and one unit of the layout's input pair off its drain wire on LVS. signoff/pending holds one unmet crossing outside the locked rows (VOUT at 0.6 V at ss, 0 C under a heavy load). The datasheet is doc/datasheet.rst.
+The core is 750.64 x 95.46 um (hv_core.area_um2 = 71604 um2), with 424 extracted MOSFETs and 4.0 pF of wiring capacitance, and the routed sequencer 70 x 70 um with 207 cells, its pins placed for the macro. The current drawn from VOUT other than the load and the comparators (leak_ua) is 0.0002 uA at tt, 0.0001 uA at ss_cold and 0.055 uA at ff_hot, where the core's own off-state current at 70 C remains. `signoff run signoff/hv_core.toml` ends SIGNOFF PASS: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match, and core_function on the extracted core alone. All four planted faults are caught: the inverted trim bus on offset_trimmed (code 1 at 0 or 31, 8.0 to 13.3 mV held in all 30 samples), the switch length of 15 for 0.15 um on veff (69.9 to 79.7 %), the last decision for the majority on seq_bench (64 failures), and one unit of the layout's input pair off its drain wire on LVS. signoff/pending holds one unmet crossing outside the locked rows (VOUT at 0.6 V at ss, 0 C under a heavy load). The datasheet is doc/datasheet.rst.
 
 ## 3. Layout
 
@@ -60,7 +60,7 @@ hv_core places the bridge pair between the two comparators, each switch under it
 
 ### 3.1 The macro
 
-The drawn macro hosvane (layout/hosvane.tcl, `make macro`) places hv_core, the sequencer routed by the stock flow and the 24 kit buffers, wired by straight metal2 and metal3 runs. It is 831 x 138 um. VOUT and VSS enter from the left edge on metal5, VP and VN leave the upper edge on metal4, and the logic pins sit on metal2 at the lower edge below the sequencer. TRIM has a weak pull-down to harvest mode inside. `signoff run signoff/hosvane_top.toml --only drawn` at commit d401cdc passed DRC, LVS (2103 devices), the LEF check and the extraction. On the extracted macro, with the sequencer as its own transistors, `signoff sim signoff/hosvane_top.toml top` at each corner searched codes 16 and 16 in 25 clocks, raised DONE and then harvested a mean VOUT of 0.923 V at tt, 0.806 V at ss_cold and 1.036 V at ff_hot (top_function, at least 0.6 V), in 23 to 27 minutes a corner.
+The drawn macro hosvane (layout/hosvane.tcl, `make macro`) places hv_core, the sequencer routed by the stock flow and the 24 kit buffers, wired by straight metal2 and metal3 runs. It is 831 x 138 um. VOUT and VSS enter from the left edge on metal5, VP and VN leave the upper edge on metal4, and the logic pins sit on metal2 at the lower edge below the sequencer. TRIM has a weak pull-down to harvest mode inside. `signoff run signoff/hosvane_top.toml` in `.ci/run` on a clean clone of commit 2b2af5a ended SIGNOFF PASS: DRC in Magic and KLayout, LVS of the whole macro (2103 devices, 28 ports), the LEF check and the extraction passed. On the extracted macro, with the sequencer as its own transistors, the top bench searched codes 16 and 16 in 25 clocks at each corner, raised DONE to 0.90 V and then harvested a mean VOUT of 0.923 V at tt, 0.806 V at ss_cold and 1.036 V at ff_hot (top_function, at least 0.6 V), with a power efficiency of 96.98, 95.36 and 95.00 %. Each corner took 10 to 11 minutes for the trim and 14 to 17 for the harvest.
 
 ![hosvane](doc/hosvane_layout.png)
 

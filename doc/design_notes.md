@@ -454,6 +454,19 @@ Side by side on the same decks, with signoff's start-up file and the samples' he
 
 The first side-by-side CI run, of commit 35dea99 (stopped in its faults check), held the trim transient's step to 1 us as well and ran every offset sample at every corner with both changes. Against the ab76a53 run, in the 28 samples whose codes were equal, the untrimmed offsets moved by at most 0.34 uV and the held ones by at most 0.6 uV.
 
+The final `.ci/run`, on a clean clone of commit 2b2af5a with an empty HOME on 8 cores, exited 0 in 5610 s, and every configuration ended SIGNOFF PASS:
+
+| Configuration | Wall time, side by side | Checks |
+|---|---|---|
+| hosvane | 5456 s | spec 2920 s, faults 2534 s |
+| hosvane_top | 1649 s, from the end of hosvane's spec check | drawn checks under 30 s each, spec 1648 s: trim 608 to 667 s and harvest 844 to 993 s a corner |
+| hv_core | 463 s | spec 397 s, faults 64 s |
+| tests | 197 s, beside the sign-off | 109 passed, 0 failed |
+
+`python3 benches/compare_runs.py` on the ab76a53 run (old) and this run (new) found every code of the 19 harvest, 30 offset and 3 model runs equal. The harvest and model figures are equal to the last digit printed. Of the offsets, the held ones moved by at most -0.75 uV and the untrimmed ones by at most -0.34 uV. The new method reads lower than the old in 51 and higher in 5 of the 62 held extremes, by less than 1 uV each: the same at the 0.01 mV of the datasheet, but not the same or higher to the last digit. The job minutes in that comparison grew (offset 227 to 255, harvest 119 to 218), because twelve jobs shared the cores in place of eight; they measure no CPU time.
+
+The run is still about three times the 30-minute aim. Most of its CPU time is in the trim-bus fault and the offset bench, 60 trims of 100 ns steps and 240 offset decks, and in the switch-length fault's 15 harvests.
+
 Rejected on the way:
 - The trim transient with its step allowed to grow to 1 us between the clock's edges, about 40 % faster. In 3 pilot samples it found the same codes, but in the CI run it found code 15 for comparator 1 of tt sample 1 and code 14 of ss_cold sample 9, where the 100 ns steps give 16 and 16; the same offset bench then held 0.97 and 0.84 mV against 1.58 and 1.89 mV. A search decision in those samples changes with the simulation's step, so the trim keeps its 100 ns steps, and that the search settles to a code 1 or 2 LSB away from the best one in 2 of 30 samples is a finding for the comparator's settling after a code change, still to be analysed.
 - Time points every 100 ns through the search, from a source's corners, with 1 us steps before it: slower than the plain 100 ns steps, since each corner restarts the step.
