@@ -463,7 +463,7 @@ The final `.ci/run`, on a clean clone of commit 2b2af5a with an empty HOME on 8 
 | hv_core | 463 s | spec 397 s, faults 64 s |
 | tests | 197 s, beside the sign-off | 109 passed, 0 failed |
 
-`python3 benches/compare_runs.py` on the ab76a53 run (old) and this run (new) found every code of the 19 harvest, 30 offset and 3 model runs equal. The harvest and model figures are equal to the last digit printed. Of the offsets, the held ones moved by at most -0.75 uV and the untrimmed ones by at most -0.34 uV. The new method reads lower than the old in 51 and higher in 5 of the 62 held extremes, by less than 1 uV each: the same at the 0.01 mV of the datasheet, but not the same or higher to the last digit. The job minutes in that comparison grew (offset 227 to 255, harvest 119 to 218), because twelve jobs shared the cores in place of eight; they measure no CPU time.
+`python3 benches/compare_runs.py` on the ab76a53 run (old) and this run (new) found every code of the 19 harvest, 30 offset and 3 model runs equal. The harvest and model figures are equal to the last digit printed. Of the offsets, the held extremes moved by -0.75 to +0.50 uV and the untrimmed ones by at most -0.34 uV. The row's figure, the worst held |offset| of a sample, read lower in 25, higher in 3 and the same in 2 of the 30 samples, by -0.75 to +0.03 uV: the same at the 0.01 mV of the datasheet, but not the same or higher to the last digit. The job minutes in that comparison grew (offset 227 to 255, harvest 119 to 218), because twelve jobs shared the cores in place of eight; they measure no CPU time.
 
 The run is still about three times the 30-minute aim. Most of its CPU time is in the trim-bus fault and the offset bench, 60 trims of 100 ns steps and 240 offset decks, and in the switch-length fault's 15 harvests.
 
