@@ -17,26 +17,15 @@
 # minutes of each job, not CPU time.
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import session  # noqa: E402
+
 BENCHES = ("harvest", "offset", "model")
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 CODES = ("code1", "code2")
-
-
-def figures(path):
-    """The 'name = number' lines of a bench's command.log."""
-    found = {}
-    for line in path.read_text().splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return found
 
 
 def runs(folder, bench):
@@ -52,7 +41,8 @@ def compare(old_folder, new_folder, bench):
     missing = sorted(set(old) ^ set(new))
     rows, worst, unequal = [], {}, []
     for name in sorted(set(old) & set(new)):
-        before, after = figures(old[name]), figures(new[name])
+        before = session.figures(old[name].read_text())
+        after = session.figures(new[name].read_text())
         for figure in sorted(set(before) | set(after)):
             if figure not in before or figure not in after:
                 missing.append(f"{name}: {figure}")

@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import compare_runs  # noqa: E402
@@ -52,21 +54,19 @@ def test_changed_code_fails(tmp_path):
     assert "codes differ: ss_cold_sample_3: code1 19 -> 18" in result.stdout
 
 
-def test_run_in_one_folder_only_is_listed(tmp_path):
-    write_run(tmp_path / "old", "model", "tt", "eta_err_pts = 0.5\n")
-    write_run(tmp_path / "old", "model", "ff_hot", "eta_err_pts = 0.4\n")
-    write_run(tmp_path / "new", "model", "tt", "eta_err_pts = 0.5\n")
-    result = run(tmp_path / "old", tmp_path / "new", "--bench", "model")
+@pytest.mark.parametrize("bench, old_runs, new_runs, listed", [
+    ("model", {"tt": "eta_err_pts = 0.5\n", "ff_hot": "eta_err_pts = 0.4\n"},
+     {"tt": "eta_err_pts = 0.5\n"}, "in one run only: ff_hot"),
+    ("offset", {"tt_sample_1": "trimmed_mv = 1.5\n"},
+     {"tt_sample_1": "trimmed_mv = 1.5\noff_mv = 1.2\n"}, "in one run only: tt_sample_1: off_mv"),
+])
+def test_what_is_in_one_run_only_is_listed(tmp_path, bench, old_runs, new_runs, listed):
+    for label, named in (("old", old_runs), ("new", new_runs)):
+        for name, text in named.items():
+            write_run(tmp_path / label, bench, name, text)
+    result = run(tmp_path / "old", tmp_path / "new", "--bench", bench)
     assert result.returncode == 1
-    assert "in one run only: ff_hot" in result.stdout
-
-
-def test_figure_in_one_run_only_is_listed(tmp_path):
-    write_run(tmp_path / "old", "offset", "tt_sample_1", "trimmed_mv = 1.5\n")
-    write_run(tmp_path / "new", "offset", "tt_sample_1", "trimmed_mv = 1.5\noff_mv = 1.2\n")
-    result = run(tmp_path / "old", tmp_path / "new", "--bench", "offset")
-    assert result.returncode == 1
-    assert "in one run only: tt_sample_1: off_mv" in result.stdout
+    assert listed in result.stdout
 
 
 def test_empty_folders_fail(tmp_path):
