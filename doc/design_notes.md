@@ -444,7 +444,7 @@ What was changed:
 - hosvane_top starts when hosvane's spec check has ended, and the other configurations run at nice 10. In a first side-by-side run at equal shares, the macro's trim alone took 1720 to 1948 s a corner, and the top bench hit its 45-minute limit at every corner. Its limit is now 60 minutes.
 - The offset bench's coarse ramps and holds took 0.5 and 0.3 ms around each 2.4 ms fine ramp, and now take 0.1 ms each. The fine ramp is unchanged at 5 mV/ms. The largest step is 20 us in place of 10 us, that is 0.1 mV of the fine ramp. A temperature deck simulates 35.9 ms in place of 50.3 ms.
 
-Side by side on the same decks, with signoff's start-up file and the samples' headers from the ab76a53 run:
+Side by side on the same decks of the extracted core, with signoff's start-up file and the samples' headers from the ab76a53 run:
 
 | Run | Old | New | Difference |
 |---|---|---|---|
@@ -463,7 +463,7 @@ The final `.ci/run`, on a clean clone of commit 2b2af5a with an empty HOME on 8 
 | hv_core | 463 s | spec 397 s, faults 64 s |
 | tests | 197 s, beside the sign-off | 109 passed, 0 failed |
 
-`python3 benches/compare_runs.py` on the ab76a53 run (old) and this run (new) found every code of the 19 harvest, 30 offset and 3 model runs equal. The harvest and model figures are equal to the last digit printed. Of the offsets, the held extremes moved by -0.75 to +0.50 uV and the untrimmed ones by at most -0.34 uV. The row's figure, the worst held |offset| of a sample, read lower in 25, higher in 3 and the same in 2 of the 30 samples, by -0.75 to +0.03 uV: the same at the 0.01 mV of the datasheet, but not the same or higher to the last digit. The job minutes in that comparison grew (offset 227 to 255, harvest 119 to 218), because twelve jobs shared the cores in place of eight; they measure no CPU time.
+`python3 benches/compare_runs.py` on the ab76a53 run (old) and this run (new), both on the extracted core and its kit buffers, found every code of the 19 harvest, 30 offset and 3 model runs equal. The harvest and model figures are equal to the last digit printed. Of the offsets, the held extremes moved by -0.75 to +0.50 uV and the untrimmed ones by at most -0.34 uV. The row's figure, the worst held |offset| of a sample, read lower in 25, higher in 3 and the same in 2 of the 30 samples, by -0.75 to +0.03 uV: the same at the 0.01 mV of the datasheet, but not the same or higher to the last digit. The job minutes in that comparison grew (offset 227 to 255, harvest 119 to 218), because twelve jobs shared the cores in place of eight; they measure no CPU time.
 
 The run is still about three times the 30-minute aim. Most of its CPU time is in the trim-bus fault and the offset bench, 60 trims of 100 ns steps and 240 offset decks, and in the switch-length fault's 15 harvests.
 
