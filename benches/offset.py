@@ -3,6 +3,7 @@
 # offset.py  Trim, then comparator offset over supply and temperature
 # ==============================================================================
 
+import argparse
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -16,6 +17,27 @@ SUPPLIES      = (0.6, 0.9, 1.2)       # held code checked at each (V)
 TEMPERATURES  = (0.0, 27.0, 70.0)     # one process each (C)
 RAW_SUPPLY    = 0.9
 RAW_TEMP      = 27.0
+
+# ------------------------------------------------------------------------------
+# Static method (the sign-off's)
+# ------------------------------------------------------------------------------
+
+# The offset is a static threshold: the sense voltage at which the switch
+# gate crosses half of VOUT, the other sense pin at VOUT. An operating point
+# finds it with the sense pin driven by a servo on the gate, V = A (VG - VOUT/2):
+# the gate then sits at VOUT/2 + V/A, which lies off the threshold by V/A
+# over the comparator's gain of about 1000, under 2 uV for 25 mV of offset.
+# A DC sweep found the same crossing within 0.2 uV but took 0.1 s a point,
+# each point needing gmin steps; the servo's point takes 0.3 s in all.
+# The sequencer cannot run in a DC analysis, so the IP is taken with its
+# logic replaced by the multiplexer's state with TRIM low: T1 and T2 follow
+# the straps, TM is low. Its devices and their order are those of the IP,
+# so the mismatch draws are the trim's.
+SERVO_GAIN    = 10.0
+
+# ------------------------------------------------------------------------------
+# Ramp method (the former one, kept for the comparison)
+# ------------------------------------------------------------------------------
 
 # Sense ramp: fast to the edge of the fine span, then 5 mV/ms through it,
 # the slope of the real turn-off. The coarse ramps (190 mV/ms) and the holds
@@ -36,7 +58,7 @@ MAX_STEP      = 20e-6
 
 
 # ------------------------------------------------------------------------------
-# Stimulus
+# Ramp stimulus
 # ------------------------------------------------------------------------------
 
 class Timeline:
@@ -149,19 +171,156 @@ def expect(timeline):
 
 
 # ------------------------------------------------------------------------------
-# Run
+# Static method
 # ------------------------------------------------------------------------------
 
-def main():
-    env = session.environment()
-    trimmed = session.trim(env)
+def static_ip(run_dir):
+    """hosvane_static, written into the run folder from spice/hosvane.spice.
 
-    # Untrimmed at mid code, and the held code over supply and temperature.
-    # Each is its own ngspice process on the trim's header and seed, so they
-    # run side by side.
+    The A devices (logic bridges and the sequencer) and their models are
+    left out, and the logic's outputs are driven as with TRIM low: T1 and
+    T2 from the strap pins, TM, CODE and DONE low. Every other line is the
+    IP's own, in its order.
+    """
+    source = (session.ROOT / "spice" / "hosvane.spice").read_text()
+    lines = []
+    skipping = False
+    for line in source.splitlines():
+        word = line.split()[0].lower() if line.split() else ""
+        if line.startswith("+"):
+            if not skipping:
+                lines.append(line)
+            continue
+        skipping = word.startswith("a") or (word == ".model" and "hv_logic" in line)
+        if skipping:
+            continue
+        if word == ".subckt" and line.split()[1].lower() == "hosvane":
+            line = line.replace("hosvane", "hosvane_static", 1)
+        if word == ".ends":
+            drives = ["* Logic with TRIM low: the trim bus follows the straps"]
+            for number in (1, 2):
+                for bit in range(4, -1, -1):
+                    drives.append(f"Elt{number}_{bit} l_t{number}_{bit} VSS "
+                                  f"STRAP{number}_{bit} VSS 1")
+            drives.append("Vltm l_tm VSS 0")
+            for number in (1, 2):
+                for bit in range(4, -1, -1):
+                    drives.append(f"Vlcode{number}_{bit} l_code{number}_{bit} VSS 0")
+            drives.append("Vldone l_done VSS 0")
+            lines += drives
+            line = ".ends hosvane_static"
+        lines.append(line)
+    if not any(line.lower().startswith(".subckt hosvane_static") for line in lines):
+        raise session.SimulationError("spice/hosvane.spice holds no subcircuit hosvane")
+    path = run_dir / "hosvane_static.spice"
+    path.write_text("* hosvane_static.spice  written by benches/offset.py from spice/hosvane.spice\n"
+                    + "\n".join(lines) + "\n")
+    return path
+
+
+def static_deck(env, codes, temp, points):
+    """One process at one temperature: thresholds at (comparator, supply, label)."""
+    defaults = {"strap1": codes["code1"], "strap2": codes["code2"]}
+    dut = session.dut().replace(" done hosvane\n", " done hosvane_static\n")
+    bench = f"""
+* ------------------------------------------------------------------------------
+* Forced supply, and each sense pin at the supply or on the servo, through 1 Ohm
+* ------------------------------------------------------------------------------
+
+Vsupply sup 0 {RAW_SUPPLY:g}
+Rsupply sup vout 1
+Vservo1 servo1 0 0
+Vservo2 servo2 0 0
+Bsense1 sense1_src 0 V = v(servo1) * {SERVO_GAIN:g} * (v(xdut.xcore.gn1) - v(vout) / 2)
++ + (1 - v(servo1)) * v(sup)
+Rsense1 sense1_src vp 1
+Bsense2 sense2_src 0 V = v(servo2) * {SERVO_GAIN:g} * (v(xdut.xcore.gn2) - v(vout) / 2)
++ + (1 - v(servo2)) * v(sup)
+Rsense2 sense2_src vn 1
+"""
+    lines = [".control", "set num_threads=1", f"option temp={temp:g}"]
+    expect = []
+    for comparator, supply, label in points:
+        pin = "vp" if comparator == 1 else "vn"
+        lines += [
+            f"* {label}: comparator {comparator} at {supply:g} V",
+            f"alter vsupply dc = {supply:g}",
+            f"alter vservo1 dc = {int(comparator == 1)}",
+            f"alter vservo2 dc = {int(comparator == 2)}",
+            "op",
+            f"let x = 1e3 * v({pin})",
+            f"let gate = v(xdut.xcore.gn{comparator}) / v(vout)",
+            f"echo static_{label} = $&x",
+            f"echo gate_{label} = $&gate",
+        ]
+        expect += [f"static_{label}", f"gate_{label}"]
+    lines += ["show m : delvto", ".endc", ".end"]
+    deck = (session.deck_head(env, "Hosvane static offset", defaults)
+            + f".include {static_ip(env.run_dir)}\n" + dut + session.straps()
+            + bench + "\n".join(lines) + "\n")
+    return deck, expect
+
+
+def static(env, codes, name, temp, points):
+    """Static thresholds in mV keyed by label, with the trim's mismatch draws."""
+    deck, expect = static_deck(env, codes, temp, points)
+    values = session.run(env, name, deck, expect)
+    log = (env.run_dir / f"{name}.log").read_text(errors="replace")
+    seen = set(session.temperatures(log))
+    if seen != {temp}:
+        raise session.SimulationError(f"{name}: analyses at {sorted(seen)} C, not {temp:g} C")
+    if not session.same_draws(codes["fingerprint"], session.fingerprint(log)):
+        raise session.SimulationError(f"{name}: mismatch draws differ from the trim run")
+    # The servo holds the gate within a few mV of half of VOUT; anywhere else
+    # it did not find the threshold
+    for _, _, label in points:
+        if abs(values[f"gate_{label}"] - 0.5) > 0.01:
+            raise session.SimulationError(f"{name}: {label}: the gate sits at "
+                                          f"{values[f'gate_{label}']:.3f} of VOUT, not at half")
+    return {label: values[f"static_{label}"] for _, _, label in points}
+
+
+def held(env, codes, name="offset"):
+    """Held offset of both comparators over supply and temperature, static."""
+    found = {}
+    for temp in TEMPERATURES:
+        tag = f"t{round(temp):03d}"
+        points = [(comparator, supply, f"c{comparator}{tag}v{round(supply * 100):03d}")
+                  for supply in SUPPLIES for comparator in (1, 2)]
+        found.update(static(env, codes, f"{name}_{tag}", temp, points))
+    return found
+
+
+def raw(env, trimmed):
+    """Untrimmed offset of both comparators at mid code, 27 C and 0.9 V, static."""
+    codes = dict(trimmed, code1=MID_CODE, code2=MID_CODE)
+    points = [(comparator, RAW_SUPPLY, f"c{comparator}rawv090") for comparator in (1, 2)]
+    return static(env, codes, "offset_raw", RAW_TEMP, points)
+
+
+def code_scan(env, trimmed):
+    """Offset at 27 C and 0.9 V for the found codes and their neighbours."""
+    scan = {1: {}, 2: {}}
+    for shift in (-1, 0, 1):
+        codes = dict(trimmed)
+        for number in (1, 2):
+            codes[f"code{number}"] = min(max(trimmed[f"code{number}"] + shift, 0), 31)
+        points = [(comparator, RAW_SUPPLY, f"c{comparator}scan") for comparator in (1, 2)]
+        values = static(env, codes, f"scan_{shift + 1}", RAW_TEMP, points)
+        for number in (1, 2):
+            scan[number][codes[f"code{number}"]] = values[f"c{number}scan"]
+    return scan
+
+
+# ------------------------------------------------------------------------------
+# Ramp method (the former one, kept for the comparison)
+# ------------------------------------------------------------------------------
+
+def ramps(env, trimmed):
+    """Raw and held offsets from the four ramp decks, side by side."""
     raw_code = dict(trimmed, code1=MID_CODE, code2=MID_CODE)
-    runs = [("offset_raw", raw_code, build((RAW_SUPPLY,), "raw"), RAW_TEMP)]
-    runs += [(f"offset_t{round(temp):03d}", trimmed, build(SUPPLIES, f"t{round(temp):03d}"), temp)
+    runs = [("ramp_raw", raw_code, build((RAW_SUPPLY,), "raw"), RAW_TEMP)]
+    runs += [(f"ramp_t{round(temp):03d}", trimmed, build(SUPPLIES, f"t{round(temp):03d}"), temp)
              for temp in TEMPERATURES]
 
     def run(item):
@@ -172,20 +331,46 @@ def main():
 
     with ThreadPoolExecutor(max_workers=len(runs)) as pool:
         results = list(pool.map(run, runs))
-    raw = results[0]
-    held = {}
+    found = {}
     for result in results[1:]:
-        held.update(result)
+        found.update(result)
+    return results[0], found
 
-    worst = max(held.values(), key=abs)
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser(description="Trim, then the comparators' offsets")
+    parser.add_argument("--compare", action="store_true",
+                        help="also read the offsets with the former ramp decks")
+    args = parser.parse_args()
+    env = session.environment()
+    trimmed = session.trim(env)
+    untrimmed = raw(env, trimmed)
+    kept = held(env, trimmed)
+
+    worst = max(kept.values(), key=abs)
     for name in ("code1", "code2"):
         print(f"{name} = {trimmed[name]}")
     print(f"itrim_ua = {trimmed['itrim_ua']:.6g}")
-    print(f"raw1_mv = {raw['c1rawv090']:.6g}")
-    print(f"raw2_mv = {raw['c2rawv090']:.6g}")
-    print(f"held_min_mv = {min(held.values()):.6g}")
-    print(f"held_max_mv = {max(held.values()):.6g}")
+    print(f"raw1_mv = {untrimmed['c1rawv090']:.6g}")
+    print(f"raw2_mv = {untrimmed['c2rawv090']:.6g}")
+    print(f"held_min_mv = {min(kept.values()):.6g}")
+    print(f"held_max_mv = {max(kept.values()):.6g}")
     print(f"trimmed_mv = {abs(worst):.6g}")
+
+    if args.compare:
+        ramp_raw, ramp_held = ramps(env, trimmed)
+        pairs = [(f"raw{number}", untrimmed[f"c{number}rawv090"], ramp_raw[f"c{number}rawv090"])
+                 for number in (1, 2)]
+        pairs += [(label, kept[label], ramp_held[label]) for label in sorted(kept)]
+        for label, new, old in pairs:
+            print(f"compare_{label}_static_mv = {new:.6g}")
+            print(f"compare_{label}_ramp_mv = {old:.6g}")
+        print(f"compare_worst_diff_uv = {1e3 * max(abs(new - old) for _, new, old in pairs):.6g}")
+        print(f"ramp_trimmed_mv = {max(abs(value) for value in ramp_held.values()):.6g}")
 
 
 if __name__ == "__main__":

@@ -33,17 +33,22 @@ HAND_CORNERS = {
 
 VTRIM         = 0.9                # forced VOUT (V)
 TEMP_TRIM     = 27.0               # trim temperature (C)
-T_CLOCK       = 10e-6              # tester clock, 100 kHz
+T_CLOCK       = 50e-6              # tester clock, 20 kHz
+T_CLOCK_START = 5e-6               # first rising clock edge
 T_RESET       = 100e-6             # RST_N released
-T_TRIM        = 400e-6             # TRIM raised, mid-cycle
-T_SEARCH      = (410e-6, 650e-6)   # supply currents averaged
-T_READ        = 695e-6             # CODE and DONE read
-T_STOP        = 700e-6
+T_TRIM        = 400e-6             # TRIM raised, 5 us before a rising edge
 SEARCH_CLOCKS = 25
+TRIM_MAX_STEP = 1e-6               # largest step of the trim transient
 
-# The trim transient keeps the 100 ns print step as its largest step. With
-# 1 us steps the search found other codes in 2 of 30 mismatch samples
-# (doc/design_notes.md, section 19).
+# The tester clock comes from the comparator's settling in test mode
+# (benches/blocks/cmp_settle.sp, make settle). The slowest step of 0.5 LSB
+# is the search's first trial at ss, where TM rises with the first stage at
+# the rail: 37.3 us. The first of the three votes is taken two clocks after
+# the code moves, 100 us at 20 kHz, 2.7 times that.
+#
+# With the decision settled before its votes, the search finds the same
+# codes with 1 us and 100 ns as the largest step (make trim-sweep,
+# doc/design_notes.md, section 20).
 
 # The relay's 20 Ohm and the 1 uF output settle with a 20 us time constant.
 # The search starts 350 us after the ramp, so that charging the output adds
@@ -202,8 +207,35 @@ def straps():
     return "\n".join(lines) + "\n"
 
 
-def tester():
+@dataclass(frozen=True)
+class TrimTiming:
+    """Times of one trim transient for a tester clock period."""
+    clock: float = T_CLOCK
+    max_step: float = TRIM_MAX_STEP
+
+    @property
+    def first_edge(self):
+        """The first rising clock edge after TRIM, which starts the search."""
+        return T_CLOCK_START + math.ceil((T_TRIM - T_CLOCK_START) / self.clock) * self.clock
+
+    @property
+    def search(self):
+        """Window of the supply currents' means, inside the search."""
+        return (T_TRIM + 10e-6, self.first_edge + SEARCH_CLOCKS * self.clock - 5e-6)
+
+    @property
+    def read(self):
+        """CODE and DONE read, 40 us after DONE rose."""
+        return self.first_edge + SEARCH_CLOCKS * self.clock + 40e-6
+
+    @property
+    def stop(self):
+        return self.read + 5e-6
+
+
+def tester(timing=TrimTiming()):
     """Trim tester: forced VOUT through a relay, clock, reset and TRIM pins."""
+    clock = timing.clock
     return f"""
 * ------------------------------------------------------------------------------
 * Tester
@@ -218,7 +250,7 @@ Vcoil   relay_coil 0 pwl(0 1 {{t_release}} 1 {{t_release+1u}} 0)
 .model  hv_relay sw vt=0.5 vh=0.1 ron=20 roff=1e10
 
 * Pins through 1 kOhm into 1 pF of tester wiring, 100 ns edges
-Vclk    clk_drive 0 pulse(0 {{vtrim}} 5u 100n 100n 4.9u {T_CLOCK:g})
+Vclk    clk_drive 0 pulse(0 {{vtrim}} {T_CLOCK_START:g} 100n 100n {clock / 2 - 100e-9:g} {clock:g})
 Rclk    clk_drive clk 1k
 Cclk    clk 0 1p
 Vrst    rst_drive 0 pwl(0 0 {T_RESET:g} 0 {T_RESET + 100e-9:g} {{vtrim}})
@@ -277,12 +309,13 @@ def logic_save(instance="xdut"):
     return "save " + " ".join(f"v({instance}.{name})" for name in LOGIC_OUTPUTS)
 
 
-def trim_control():
+def trim_control(timing=TrimTiming()):
     """Trim transient at 27 C with the codes, DONE and supply current read."""
+    t_read, t_stop, t_search = timing.read, timing.stop, timing.search
     reads = []
     for number in (1, 2):
         for bit in range(4, -1, -1):
-            reads.append(f"meas tran code{number}_bit{bit} find v(code{number}_{bit}) at={T_READ:g}")
+            reads.append(f"meas tran code{number}_bit{bit} find v(code{number}_{bit}) at={t_read:g}")
     reads = "\n".join(reads)
     return f"""
 .control
@@ -290,13 +323,13 @@ set num_threads=1
 option temp={TEMP_TRIM:g}
 save v(vout) v(trim) v(done) v(code1_4) v(code1_3) v(code1_2) v(code1_1) v(code1_0)
 + v(code2_4) v(code2_3) v(code2_2) v(code2_1) v(code2_0) i(vforce) i(vddc)
-tran 100n {T_STOP:g}
-meas tran done_level find v(done) at={T_READ:g}
-meas tran vout_level find v(vout) at={T_READ:g}
+tran 100n {t_stop:g} 0 {timing.max_step:g}
+meas tran done_level find v(done) at={t_read:g}
+meas tran vout_level find v(vout) at={t_read:g}
 meas tran search_start when v(trim)={VTRIM / 2:g} rise=1
 meas tran search_end when v(done)={VTRIM / 2:g} rise=1
-meas tran iforce_mean avg i(vforce) from={T_SEARCH[0]:g} to={T_SEARCH[1]:g}
-meas tran icmp_mean avg i(vddc) from={T_SEARCH[0]:g} to={T_SEARCH[1]:g}
+meas tran iforce_mean avg i(vforce) from={t_search[0]:g} to={t_search[1]:g}
+meas tran icmp_mean avg i(vddc) from={t_search[0]:g} to={t_search[1]:g}
 {reads}
 show m : delvto
 .endc
@@ -412,12 +445,12 @@ def decode(levels, vref):
 # Trim phase
 # ------------------------------------------------------------------------------
 
-def trim_deck(env):
+def trim_deck(env, timing=TrimTiming()):
     return (deck_head(env, "Hosvane trim phase", {"strap1": 16, "strap2": 16})
-            + dut() + straps() + tester() + trim_control() + ".end\n")
+            + dut() + straps() + tester(timing) + trim_control(timing) + ".end\n")
 
 
-def trim(env):
+def trim(env, timing=TrimTiming(), name="trim"):
     """Trim both comparators at 27 C and 0.9 V; return codes and figures.
 
     libvvp runs once per process, so the measurement that holds these codes
@@ -426,22 +459,22 @@ def trim(env):
     """
     expect = ["done_level", "vout_level", "search_start", "search_end", "iforce_mean", "icmp_mean"]
     expect += [f"code{number}_bit{bit}" for number in (1, 2) for bit in range(5)]
-    values = run(env, "trim", trim_deck(env), expect)
-    log = (env.run_dir / "trim.log").read_text(errors="replace")
+    values = run(env, name, trim_deck(env, timing), expect)
+    log = (env.run_dir / f"{name}.log").read_text(errors="replace")
 
     if temperatures(log) != [TEMP_TRIM]:
-        raise SimulationError(f"trim: analyses at {temperatures(log)} C, not {TEMP_TRIM:g} C")
+        raise SimulationError(f"{name}: analyses at {temperatures(log)} C, not {TEMP_TRIM:g} C")
     vref = values["vout_level"] / 2
     if values["done_level"] < vref:
-        raise SimulationError("trim: DONE did not rise")
+        raise SimulationError(f"{name}: DONE did not rise")
     for number in (1, 2):
         for bit in range(5):
             level = values[f"code{number}_bit{bit}"] / values["vout_level"]
             if 0.1 < level < 0.9:
-                raise SimulationError(f"trim: CODE{number}[{bit}] sits at {level:.2f} of VOUT")
-    clocks = (values["search_end"] - values["search_start"]) / T_CLOCK
+                raise SimulationError(f"{name}: CODE{number}[{bit}] sits at {level:.2f} of VOUT")
+    clocks = (values["search_end"] - values["search_start"]) / timing.clock
     if not SEARCH_CLOCKS <= clocks <= SEARCH_CLOCKS + 2:
-        raise SimulationError(f"trim: search took {clocks:.1f} clocks")
+        raise SimulationError(f"{name}: search took {clocks:.1f} clocks")
     return {
         "code1": decode({bit: values[f"code1_bit{bit}"] for bit in range(5)}, vref),
         "code2": decode({bit: values[f"code2_bit{bit}"] for bit in range(5)}, vref),

@@ -11,9 +11,10 @@ cells=${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_
 
 if [ $# -lt 2 ]; then
     echo "usage: $0 BENCH CORNER [SEED]" >&2
-    echo "  BENCH   dc turnoff gatefall offset offset_mm held held_mm tm" >&2
+    echo "  BENCH   dc turnoff gatefall offset offset_mm held held_mm tm settle" >&2
     echo "  CORNER  tt ss_cold ff_hot ff_hot_1v0 ss_trim ff_trim" >&2
     echo "          ss_cold_1v2 ff_hot_0v6 ss_cold_rlow ff_hot_rhigh" >&2
+    echo "  SEED    mismatch seed, default 1; settle takes 0 for nominal devices" >&2
     exit 2
 fi
 bench=$1
@@ -43,12 +44,20 @@ esac
 process=$1 temp=$2 vdd=$3 passives=$4
 
 # Mismatch decks take the kit's mismatch section
+run=${RUN_DIR:-$root/build/blocks}/cmp_${bench}_${corner}
 case $bench in
     offset_mm|held_mm) section=${process}_mm ;;
+    settle)
+        if [ "$seed" -gt 0 ]; then
+            section=${process}_mm
+            run=${run}_s$seed
+        else
+            section=$process
+        fi
+        ;;
     *)         section=$process ;;
 esac
 
-run=${RUN_DIR:-$root/build/blocks}/cmp_${bench}_${corner}
 mkdir -p "$run"
 cd "$run"
 echo "set num_threads=1" > .spiceinit
