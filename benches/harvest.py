@@ -3,6 +3,7 @@
 # harvest.py  Trim, then harvest from the transducer model
 # ==============================================================================
 
+import argparse
 import math
 import sys
 from pathlib import Path
@@ -18,26 +19,65 @@ COUT          = 1e-6        # output capacitor (F)
 FREQUENCY     = 200.0       # transducer (Hz)
 
 CP            = 100e-9      # transducer capacitance (F)
-ICMP_GUESS    = 1e-6        # comparators, for the start level only (A)
 
 T_RELEASE     = 0.5e-3      # tester relay opens
-T_STOP        = 70e-3
-WINDOW        = (10, 14)    # whole cycles measured, after 50 ms of settling
-MAX_STEP      = 5e-6
 SETTLED       = 0.05        # largest change of stored energy, share of the load's
+
+# The run starts in the transducer's steady state: the source's current
+# rises from zero, so the transducer capacitance starts charged to -VOUT
+# (VN at VOUT, VP at ground) and VOUT to the level that the charge balance
+# gives at the end of a conduction, less what the load and the comparators
+# take until the relay opens. From there the output is settled within 0.3 mV
+# after one cycle, where a start from an empty transducer first pumped it
+# 60 mV high (doc/design_notes.md, section 20). Three cycles of settling,
+# then a window of four.
+T_STOP        = 35e-3
+WINDOW        = (3, 7)      # whole cycles measured
+MAX_STEP      = 10e-6
+
+# The comparators' current, for the start level only: per volt of VOUT at
+# 0 C and 70 C from the harvests at ss_cold and ff_hot, interpolated in
+# temperature (0.24 and 0.94 uA/V; tt reads 0.53)
+ICMP_PER_VOLT = (0.24e-6, 0.94e-6)
+
+# The former method, for make harvest-compare: an empty transducer, the
+# output started at the plain charge balance with 1 uA of comparators,
+# 50 ms of settling and a window of four cycles, 5 us steps
+FORMER = {"t_stop": 70e-3, "window": (10, 14), "max_step": 5e-6}
+FORMER_ICMP = 1e-6
 
 
 # ------------------------------------------------------------------------------
 # Circuit around the IP
 # ------------------------------------------------------------------------------
 
-def start_level(ip_peak, iload):
-    """Steady VOUT from the charge balance, so that 50 ms settle the output."""
-    level = (2 * ip_peak / math.pi - iload - ICMP_GUESS) / (4 * CP * FREQUENCY)
+def start_level(ip_peak, iload, temp=27.0):
+    """VOUT at the relay's release in the steady state of the charge balance.
+
+    Each half cycle the transducer capacitance swings by twice VOUT at the
+    end of conduction, so 2 IP / pi = 4 CP f V + ILOAD + ICMP, with ICMP
+    proportional to V; the load and the comparators then discharge the
+    output until the relay opens.
+    """
+    share = min(max(temp / 70.0, 0.0), 1.0)
+    per_volt = ICMP_PER_VOLT[0] + share * (ICMP_PER_VOLT[1] - ICMP_PER_VOLT[0])
+    peak = (2 * ip_peak / math.pi - iload) / (4 * CP * FREQUENCY + per_volt)
+    level = peak - (iload + per_volt * peak) * T_RELEASE / COUT
     return min(max(level, 0.5), 1.2)
 
 
-def bench(ip_peak, iload):
+def former_level(ip_peak, iload):
+    """The former start level: the plain charge balance, 1 uA of comparators."""
+    level = (2 * ip_peak / math.pi - iload - FORMER_ICMP) / (4 * CP * FREQUENCY)
+    return min(max(level, 0.5), 1.2)
+
+
+def bench(ip_peak, iload, temp=27.0, former=False):
+    level = former_level(ip_peak, iload) if former else start_level(ip_peak, iload, temp)
+    start = "" if former else f"""
+* Steady state at the start: the transducer charged to -VOUT
+.ic v(vn)={level:.4g} v(vp)=0
+"""
     return f"""
 * ------------------------------------------------------------------------------
 * Transducer, output and load
@@ -52,18 +92,18 @@ Cout    vout 0 {COUT:g}
 Iload   vout 0 {iload:.6g}
 
 * Tester relay, precharging the output and released at the start
-Vforce  force 0 {start_level(ip_peak, iload):.4g}
+Vforce  force 0 {level:.4g}
 Srelay  force vout relay_coil 0 hv_relay
 Vcoil   relay_coil 0 pwl(0 1 {T_RELEASE:g} 1 {T_RELEASE + 1e-6:g} 0)
 .model  hv_relay sw vt=0.5 vh=0.1 ron=20 roff=1e10
-"""
+{start}"""
 
 
-def analysis(name="harvest", stop=T_STOP, probes="", measures=""):
+def analysis(name="harvest", stop=T_STOP, probes="", measures="", max_step=MAX_STEP):
     """Transient and the waveform file in measure_harvest's column order."""
     return f"""
 save v(vp) v(vn) v(vout) i(vin) i(vddc){probes} v(xdut.xcore.gn1) v(xdut.xcore.gn2)
-tran 2u {stop:g} 0 {MAX_STEP:g}
+tran 2u {stop:g} 0 {max_step:g}
 {measures}
 set wr_singlescale
 set wr_vecnames
@@ -83,14 +123,16 @@ wrdata {name}.txt vp vn vout i_in i_vddc gn1 gn2
 # Run
 # ------------------------------------------------------------------------------
 
-def run(env, trimmed, ip_peak, iload, name="harvest"):
+def run(env, trimmed, ip_peak, iload, name="harvest", former=False, stop=T_STOP,
+        window=WINDOW, max_step=MAX_STEP):
     """Harvest with the trimmed codes; figures of the window in steady state."""
-    session.measure(env, trimmed, name, bench(ip_peak, iload), analysis(name))
+    session.measure(env, trimmed, name, bench(ip_peak, iload, env.temp, former),
+                    analysis(name, stop, max_step=max_step))
     data = measure_harvest.load_waveform(env.run_dir / f"{name}.txt")
-    figures = measure_harvest.measure(data, iload, *WINDOW, COUT, FREQUENCY)
+    figures = measure_harvest.measure(data, iload, *window, COUT, FREQUENCY)
 
     # Efficiency holds only in steady state
-    load_nj = 1e9 * iload * figures["vout_v"] * (WINDOW[1] - WINDOW[0]) / FREQUENCY
+    load_nj = 1e9 * iload * figures["vout_v"] * (window[1] - window[0]) / FREQUENCY
     if abs(figures["de_out_nj"]) > SETTLED * load_nj:
         raise session.SimulationError(
             f"{name}: the output is still settling: its stored energy changed by "
@@ -100,6 +142,10 @@ def run(env, trimmed, ip_peak, iload, name="harvest"):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Trim, then harvest")
+    parser.add_argument("--compare", action="store_true",
+                        help="also harvest with the former method, and a 70 ms reference")
+    args = parser.parse_args()
     env = session.environment()
     ip_peak = (env.ip or IP_DEFAULT) * env.ipscale
     iload = env.iload or ILOAD_DEFAULT
@@ -112,6 +158,19 @@ def main():
     print(f"itrim_ua = {trimmed['itrim_ua']:.6g}")
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+
+    if args.compare:
+        # The former method, and the new start run for 70 ms with 5 us steps
+        # and read over cycles 10 to 14 as the reference of both
+        others = {
+            "former": run(env, trimmed, ip_peak, iload, "harvest_former", True,
+                          FORMER["t_stop"], FORMER["window"], FORMER["max_step"]),
+            "reference": run(env, trimmed, ip_peak, iload, "harvest_reference", False,
+                             FORMER["t_stop"], FORMER["window"], FORMER["max_step"]),
+        }
+        for label, found in others.items():
+            for name, value in found.items():
+                print(f"{label}_{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

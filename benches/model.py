@@ -46,6 +46,7 @@ T_RAMP        = 4e-3
 
 # Forced-output cycles: the first charges CP, the next two are measured
 CYCLE_WINDOW  = (1, 3)
+CYCLE_MAX_STEP = 5e-6        # the block runs keep the harvest's former step
 
 # Block simulations side by side, each its own single-threaded ngspice
 BENCH_JOBS    = 2
@@ -119,7 +120,8 @@ Vin     vp_t vp 0
 def cycle_analysis(name):
     start, end = (cycle / FREQUENCY for cycle in CYCLE_WINDOW)
     return harvest.analysis(name, end, " i(vforce)",
-                            f"meas tran iforce_mean avg i(vforce) from={start:g} to={end:g}")
+                            f"meas tran iforce_mean avg i(vforce) from={start:g} to={end:g}",
+                            CYCLE_MAX_STEP)
 
 
 def threshold_bench(vout):

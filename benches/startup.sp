@@ -63,6 +63,9 @@ save xdut.l_t1_4 xdut.l_t1_3 xdut.l_t1_2 xdut.l_t1_1 xdut.l_t1_0
 + xdut.l_t2_4 xdut.l_t2_3 xdut.l_t2_2 xdut.l_t2_1 xdut.l_t2_0 xdut.l_tm
 + xdut.l_code1_4 xdut.l_code1_3 xdut.l_code1_2 xdut.l_code1_1 xdut.l_code1_0
 + xdut.l_code2_4 xdut.l_code2_3 xdut.l_code2_2 xdut.l_code2_1 xdut.l_code2_0 xdut.l_done
+* The run ends where VOUT crosses 0.81 V, after the crossing that it
+* measures; what it reads before that point is as with the whole 120 ms
+stop when v(vout) > 0.81
 tran 5u 120m 0 10u uic
 
 * ------------------------------------------------------------------------------

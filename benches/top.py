@@ -500,7 +500,7 @@ def harvest_deck(env, trimmed, ip_peak, iload):
             + "\n* Pins held low by the tester: TRIM, CLK, and RST_N, which keeps the\n"
             + "* flops at their reset values\n"
             + pin("trim", "trim", low) + pin("clk", "clk", low) + pin("rst", "rst_n", low)
-            + harvest.bench(ip_peak, iload) + f"""
+            + harvest.bench(ip_peak, iload, env.temp) + f"""
 .control
 set num_threads=1
 option temp={env.temp:g}

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# trim_table.py  Tables of make trim-sweep and make offset-compare
+# trim_table.py  Tables of make trim-sweep, offset-compare and harvest-compare
 # ==============================================================================
 #
-#   python3 benches/trim_table.py sweep|compare RUN_FOLDER CORNER ...
+#   python3 benches/trim_table.py sweep|compare|harvest RUN_FOLDER CORNER ...
 #
 # Reads the command.log of every sample that signoff sim wrote under
 # RUN_FOLDER/CORNER/spec/BENCH/ and prints one row a sample. A sample whose
@@ -109,10 +109,48 @@ def compare(folder, corners):
     print(f"worst difference over all samples and corners: {worst:.2f} uV")
 
 
+HARVEST_FIGURES = ("eta_pct", "veff_pct", "vout_v")
+
+
+def harvest(folder, corners):
+    header("make harvest-compare")
+    print("# chosen: steady-state start, 35 ms, cycles 3 to 7, 10 us steps; former: empty transducer,")
+    print("# 70 ms, cycles 10 to 14, 5 us steps; reference: steady-state start, 70 ms, cycles 10 to 14, 5 us")
+    print("run                                  eta chosen former ref    veff chosen former ref   "
+          "vout_mV chosen former ref   de_out_nJ chosen former")
+    worst = {name: [0.0, 0.0] for name in HARVEST_FIGURES}
+    base = Path(folder)
+    for corner in corners:
+        logs = sorted(log for folder in (base / corner, base / f"{corner}-nominal", base / f"{corner}-light")
+                      for log in (folder / "spec" / "harvest_compare").glob("*/command.log"))
+        if not logs:
+            raise SystemExit(f"trim_table: no harvest_compare runs under {base / corner}")
+        for log in logs:
+            where = log.parent.name
+            values = session.figures(log.read_text(errors="replace"))
+            row = []
+            for name in HARVEST_FIGURES:
+                scale = 1e3 if name == "vout_v" else 1.0
+                chosen = need(values, name, where) * scale
+                former = need(values, f"former_{name}", where) * scale
+                reference = need(values, f"reference_{name}", where) * scale
+                row.append(f"{chosen:7.3f} {former:7.3f} {reference:7.3f}")
+                worst[name][0] = max(worst[name][0], abs(chosen - reference))
+                worst[name][1] = max(worst[name][1], abs(former - reference))
+            row.append(f"{need(values, 'de_out_nj', where):6.2f} {need(values, 'former_de_out_nj', where):6.2f}")
+            print(f"{where:36s} " + "   ".join(row))
+    print()
+    for name in HARVEST_FIGURES:
+        unit = "mV" if name == "vout_v" else "points"
+        print(f"{name}: worst |chosen - reference| {worst[name][0]:.3f} {unit}, "
+              f"worst |former - reference| {worst[name][1]:.3f} {unit}")
+
+
 def main():
-    if len(sys.argv) < 4 or sys.argv[1] not in ("sweep", "compare"):
-        raise SystemExit(__doc__ if __doc__ else "usage: trim_table.py sweep|compare RUN CORNER ...")
-    (sweep if sys.argv[1] == "sweep" else compare)(sys.argv[2], sys.argv[3:])
+    modes = {"sweep": sweep, "compare": compare, "harvest": harvest}
+    if len(sys.argv) < 4 or sys.argv[1] not in modes:
+        raise SystemExit("usage: trim_table.py sweep|compare|harvest RUN CORNER ...")
+    modes[sys.argv[1]](sys.argv[2], sys.argv[3:])
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 # ==============================================================================
 # trim.mk  The trim's timing: comparator settling, the search under other
-#          clocks and steps, and the offset's two methods side by side
+#          clocks and steps; the offset's and the harvest's methods side by side
 # ==============================================================================
 #
 # Recorded runs outside CI. Each writes a table under doc/data that names its
@@ -15,8 +15,11 @@ TRIM_RUN       ?= $(BUILD)/trim_sweep
 TRIM_DATA      := doc/data/trim_sweep.txt
 COMPARE_RUN    ?= $(BUILD)/offset_compare
 COMPARE_DATA   := doc/data/offset_compare.txt
+HARVEST_RUN    ?= $(BUILD)/harvest_compare
+HARVEST_DATA   := doc/data/harvest_compare.txt
+HARVEST_SAMPLES ?= 5
 
-.PHONY: settle trim-sweep offset-compare
+.PHONY: settle trim-sweep offset-compare harvest-compare
 
 # Test-mode settling of the schematic comparator with the core's wiring, at
 # 27 C and 0.9 V, nominal devices (seed 0) and two mismatch samples; the
@@ -57,3 +60,20 @@ offset-compare: $(BENCH_NEEDS)
 	@$(PYTHON) benches/trim_table.py compare $(COMPARE_RUN) $(TRIM_CORNERS) > $(COMPARE_DATA).tmp
 	@mv $(COMPARE_DATA).tmp $(COMPARE_DATA)
 	@cat $(COMPARE_DATA)
+
+# The harvest row's samples, nominal runs and the light load with the
+# chosen method, the former one and a 70 ms reference from the new start
+harvest-compare: $(BENCH_NEEDS)
+	@mkdir -p $(HARVEST_RUN) $(dir $(HARVEST_DATA))
+	@for corner in $(TRIM_CORNERS); do \
+	    echo "harvest-compare: $$corner"; \
+	    $(SIGNOFF) sim $(CONFIG) harvest_compare --corner $$corner --samples $(HARVEST_SAMPLES) -j $(JOBS) \
+	        --out $(HARVEST_RUN)/$$corner > $(HARVEST_RUN)/$$corner.txt 2>&1 || { cat $(HARVEST_RUN)/$$corner.txt; exit 1; }; \
+	    $(SIGNOFF) sim $(CONFIG) harvest_compare --corner $$corner --samples 0 -j $(JOBS) \
+	        --out $(HARVEST_RUN)/$$corner-nominal > $(HARVEST_RUN)/$$corner-nominal.txt 2>&1 || { cat $(HARVEST_RUN)/$$corner-nominal.txt; exit 1; }; \
+	    $(SIGNOFF) sim $(CONFIG) harvest_compare --corner $$corner --samples 0 --at ip=0.00011 --at iload=5e-06 -j $(JOBS) \
+	        --out $(HARVEST_RUN)/$$corner-light > $(HARVEST_RUN)/$$corner-light.txt 2>&1 || { cat $(HARVEST_RUN)/$$corner-light.txt; exit 1; }; \
+	done
+	@$(PYTHON) benches/trim_table.py harvest $(HARVEST_RUN) $(TRIM_CORNERS) > $(HARVEST_DATA).tmp
+	@mv $(HARVEST_DATA).tmp $(HARVEST_DATA)
+	@cat $(HARVEST_DATA)

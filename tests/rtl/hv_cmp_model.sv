@@ -9,7 +9,7 @@ module hv_cmp_model #(
   parameter real STEP_SIGMA = 0.65,       // step mismatch drawn, share of the LSB
   parameter real STEP_LEAST = 0.2,        // smallest step drawn, share of the LSB
   parameter real NOISE_MV   = 0.01,       // decision noise sigma
-  parameter real SETTLE_NS  = 12000.0     // trim code to DEC
+  parameter real SETTLE_NS  = 37300.0     // trim code to DEC: slowest 0.5 LSB step, make settle
 ) (
   input  logic       clk,
   input  logic [4:0] code,

@@ -7,7 +7,7 @@
 module tb_cmp_model;
 
   localparam real LSB_MV    = 0.48;
-  localparam real SETTLE_NS = 12000.0;
+  localparam real SETTLE_NS = 37300.0;  // the model's default, from make settle
   localparam int  TABLES    = 200;
 
   logic       clk = 1'b0;

@@ -6,7 +6,7 @@
 
 module tb_trimseq;
 
-  localparam real PERIOD_NS    = 10000.0;  // 100 kHz tester clock
+  localparam real PERIOD_NS    = 50000.0;  // 20 kHz tester clock (benches/session.py)
   localparam real LAUNCH_NS    = 2500.0;   // stimulus after a rising edge
   localparam int  SEARCH_EDGES = 26;       // start edge, then 5 bits of 5 clocks
   localparam int  EDGE_LIMIT   = 40;
