@@ -8,6 +8,8 @@ import math
 import sys
 from pathlib import Path
 
+import numpy
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import measure_harvest  # noqa: E402
@@ -30,7 +32,8 @@ SETTLED       = 0.05        # largest change of stored energy, share of the load
 # take until the relay opens. From there the output is settled within 0.3 mV
 # after one cycle, where a start from an empty transducer first pumped it
 # 60 mV high (doc/design_notes.md, section 20). Three cycles of settling,
-# then a window of four.
+# then a window of four; a run still settling there is made again from the
+# level it approached (run()).
 T_STOP        = 35e-3
 WINDOW        = (3, 7)      # whole cycles measured
 MAX_STEP      = 10e-6
@@ -72,8 +75,10 @@ def former_level(ip_peak, iload):
     return min(max(level, 0.5), 1.2)
 
 
-def bench(ip_peak, iload, temp=27.0, former=False):
-    level = former_level(ip_peak, iload) if former else start_level(ip_peak, iload, temp)
+def bench(ip_peak, iload, temp=27.0, former=False, level=None):
+    """The transducer, output and relay; level overrides the start level."""
+    if level is None:
+        level = former_level(ip_peak, iload) if former else start_level(ip_peak, iload, temp)
     start = "" if former else f"""
 * Steady state at the start: the transducer charged to -VOUT
 .ic v(vn)={level:.4g} v(vp)=0
@@ -123,21 +128,57 @@ wrdata {name}.txt vp vn vout i_in i_vddc gn1 gn2
 # Run
 # ------------------------------------------------------------------------------
 
+def settled(figures, iload, window):
+    """True when the output's stored energy moves by at most SETTLED of the load's."""
+    load_nj = 1e9 * iload * figures["vout_v"] * (window[1] - window[0]) / FREQUENCY
+    return abs(figures["de_out_nj"]) <= SETTLED * load_nj, load_nj
+
+
+def restart_level(data):
+    """Start level for a second run, from the end of the first.
+
+    VOUT at the relay's phase (T_RELEASE into a cycle) in the last two whole
+    cycles, extrapolated to the end of its exponential approach, whose time
+    constant is COUT / (4 CP f).
+    """
+    time, vout = data[:, measure_harvest.TIME], data[:, measure_harvest.VOUT]
+    last = math.floor(time[-1] * FREQUENCY + 1e-9) - 1
+    if last < 1:
+        raise session.SimulationError("harvest: too short a run to restart from")
+    at = [(cycle / FREQUENCY) + T_RELEASE for cycle in (last - 1, last)]
+    previous, final = (float(numpy.interp(moment, time, vout)) for moment in at)
+    ratio = math.exp(-4 * CP / COUT)
+    return min(max(final + (final - previous) * ratio / (1 - ratio), 0.5), 1.2)
+
+
 def run(env, trimmed, ip_peak, iload, name="harvest", former=False, stop=T_STOP,
         window=WINDOW, max_step=MAX_STEP):
-    """Harvest with the trimmed codes; figures of the window in steady state."""
-    session.measure(env, trimmed, name, bench(ip_peak, iload, env.temp, former),
-                    analysis(name, stop, max_step=max_step))
-    data = measure_harvest.load_waveform(env.run_dir / f"{name}.txt")
-    figures = measure_harvest.measure(data, iload, *window, COUT, FREQUENCY)
+    """Harvest with the trimmed codes; figures of the window in steady state.
+
+    Where the charge balance misses the steady state by so much that the
+    window is still settling (a corner where the switches' drops count, or
+    a fault), the run is made once more from the level that the first one
+    approached; the figures are those of that second run.
+    """
+    level = None
+    for attempt in (1, 2):
+        label = name if attempt == 1 else f"{name}_restart"
+        session.measure(env, trimmed, label, bench(ip_peak, iload, env.temp, former, level),
+                        analysis(label, stop, max_step=max_step))
+        data = measure_harvest.load_waveform(env.run_dir / f"{label}.txt")
+        figures = measure_harvest.measure(data, iload, *window, COUT, FREQUENCY)
+        steady, load_nj = settled(figures, iload, window)
+        if steady or former:
+            break
+        level = restart_level(data)
 
     # Efficiency holds only in steady state
-    load_nj = 1e9 * iload * figures["vout_v"] * (window[1] - window[0]) / FREQUENCY
-    if abs(figures["de_out_nj"]) > SETTLED * load_nj:
+    if not steady:
         raise session.SimulationError(
-            f"{name}: the output is still settling: its stored energy changed by "
+            f"{label}: the output is still settling: its stored energy changed by "
             f"{figures['de_out_nj']:.3g} nJ in the window, over {100 * SETTLED:g} % of the "
             f"load's {load_nj:.3g} nJ")
+    figures["starts"] = attempt
     return figures
 
 

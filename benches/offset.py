@@ -218,10 +218,19 @@ def static_ip(run_dir):
     return path
 
 
-def static_deck(env, codes, temp, points):
-    """One process at one temperature: thresholds at (comparator, supply, label)."""
-    defaults = {"strap1": codes["code1"], "strap2": codes["code2"]}
+def static_deck(env, points):
+    """One process: the threshold at each point (comparator, supply, temp, codes, label).
+
+    The strap pins are driven at VOUT or VSS from sources that each point
+    sets, so that one process reads both codes' and every temperature's
+    thresholds; the points come sorted by temperature.
+    """
     dut = session.dut().replace(" done hosvane\n", " done hosvane_static\n")
+    straps = ["", "* Straps at VOUT or VSS, each bit set by its source"]
+    for number in (1, 2):
+        for bit in range(4, -1, -1):
+            straps.append(f"Vbit{number}_{bit} bit{number}_{bit} 0 0")
+            straps.append(f"Bstrap{number}_{bit} strap{number}_{bit} 0 V = v(bit{number}_{bit}) * v(vout)")
     bench = f"""
 * ------------------------------------------------------------------------------
 * Forced supply, and each sense pin at the supply or on the servo, through 1 Ohm
@@ -238,12 +247,21 @@ Bsense2 sense2_src 0 V = v(servo2) * {SERVO_GAIN:g} * (v(xdut.xcore.gn2) - v(vou
 + + (1 - v(servo2)) * v(sup)
 Rsense2 sense2_src vn 1
 """
-    lines = [".control", "set num_threads=1", f"option temp={temp:g}"]
+    lines = [".control", "set num_threads=1"]
     expect = []
-    for comparator, supply, label in points:
+    temp, codes = None, None
+    for comparator, supply, point_temp, point_codes, label in points:
         pin = "vp" if comparator == 1 else "vn"
+        lines.append(f"* {label}: comparator {comparator} at {supply:g} V, {point_temp:g} C, "
+                     f"codes {point_codes[0]} and {point_codes[1]}")
+        if point_temp != temp:
+            lines.append(f"option temp={point_temp:g}")
+            temp = point_temp
+        if point_codes != codes:
+            for number, code in zip((1, 2), point_codes):
+                lines += [f"alter vbit{number}_{bit} dc = {(code >> bit) & 1}" for bit in range(5)]
+            codes = point_codes
         lines += [
-            f"* {label}: comparator {comparator} at {supply:g} V",
             f"alter vsupply dc = {supply:g}",
             f"alter vservo1 dc = {int(comparator == 1)}",
             f"alter vservo2 dc = {int(comparator == 2)}",
@@ -255,60 +273,70 @@ Rsense2 sense2_src vn 1
         ]
         expect += [f"static_{label}", f"gate_{label}"]
     lines += ["show m : delvto", ".endc", ".end"]
-    deck = (session.deck_head(env, "Hosvane static offset", defaults)
-            + f".include {static_ip(env.run_dir)}\n" + dut + session.straps()
+    deck = (session.deck_head(env, "Hosvane static offset")
+            + f".include {static_ip(env.run_dir)}\n" + dut + "\n".join(straps) + "\n"
             + bench + "\n".join(lines) + "\n")
     return deck, expect
 
 
-def static(env, codes, name, temp, points):
+def static(env, trimmed, name, points):
     """Static thresholds in mV keyed by label, with the trim's mismatch draws."""
-    deck, expect = static_deck(env, codes, temp, points)
+    points = sorted(points, key=lambda point: point[2])
+    deck, expect = static_deck(env, points)
     values = session.run(env, name, deck, expect)
     log = (env.run_dir / f"{name}.log").read_text(errors="replace")
-    seen = set(session.temperatures(log))
-    if seen != {temp}:
-        raise session.SimulationError(f"{name}: analyses at {sorted(seen)} C, not {temp:g} C")
-    if not session.same_draws(codes["fingerprint"], session.fingerprint(log)):
+    seen = session.temperatures(log)
+    wanted = [point[2] for point in points]
+    if seen != wanted:
+        raise session.SimulationError(f"{name}: analyses at {seen} C, not at {wanted} C")
+    if not session.same_draws(trimmed["fingerprint"], session.fingerprint(log)):
         raise session.SimulationError(f"{name}: mismatch draws differ from the trim run")
     # The servo holds the gate within a few mV of half of VOUT; anywhere else
     # it did not find the threshold
-    for _, _, label in points:
+    for *_, label in points:
         if abs(values[f"gate_{label}"] - 0.5) > 0.01:
             raise session.SimulationError(f"{name}: {label}: the gate sits at "
                                           f"{values[f'gate_{label}']:.3f} of VOUT, not at half")
-    return {label: values[f"static_{label}"] for _, _, label in points}
+    return {label: values[f"static_{label}"] for *_, label in points}
 
 
-def held(env, codes, name="offset"):
-    """Held offset of both comparators over supply and temperature, static."""
-    found = {}
-    for temp in TEMPERATURES:
-        tag = f"t{round(temp):03d}"
-        points = [(comparator, supply, f"c{comparator}{tag}v{round(supply * 100):03d}")
-                  for supply in SUPPLIES for comparator in (1, 2)]
-        found.update(static(env, codes, f"{name}_{tag}", temp, points))
-    return found
+def held_points(codes, prefix=""):
+    """Both comparators over supply and temperature at the held codes."""
+    pair = (codes["code1"], codes["code2"])
+    return [(comparator, supply, temp, pair,
+             f"{prefix}c{comparator}t{round(temp):03d}v{round(supply * 100):03d}")
+            for temp in TEMPERATURES for supply in SUPPLIES for comparator in (1, 2)]
 
 
-def raw(env, trimmed):
-    """Untrimmed offset of both comparators at mid code, 27 C and 0.9 V, static."""
-    codes = dict(trimmed, code1=MID_CODE, code2=MID_CODE)
-    points = [(comparator, RAW_SUPPLY, f"c{comparator}rawv090") for comparator in (1, 2)]
-    return static(env, codes, "offset_raw", RAW_TEMP, points)
+def raw_points():
+    """Both comparators at mid code, 27 C and 0.9 V."""
+    return [(comparator, RAW_SUPPLY, RAW_TEMP, (MID_CODE, MID_CODE), f"c{comparator}rawv090")
+            for comparator in (1, 2)]
+
+
+def offsets_static(env, trimmed, name="offset"):
+    """Untrimmed and held offsets in mV, one static process."""
+    found = static(env, trimmed, name, raw_points() + held_points(trimmed))
+    raw = {label: found.pop(label) for _, _, _, _, label in raw_points()}
+    return raw, found
+
+
+def held(env, codes, name, trimmed):
+    """Held offsets in mV at other codes than the trimmed ones, same draws."""
+    return static(env, trimmed, name, held_points(codes))
 
 
 def code_scan(env, trimmed):
     """Offset at 27 C and 0.9 V for the found codes and their neighbours."""
-    scan = {1: {}, 2: {}}
+    points = []
     for shift in (-1, 0, 1):
-        codes = dict(trimmed)
-        for number in (1, 2):
-            codes[f"code{number}"] = min(max(trimmed[f"code{number}"] + shift, 0), 31)
-        points = [(comparator, RAW_SUPPLY, f"c{comparator}scan") for comparator in (1, 2)]
-        values = static(env, codes, f"scan_{shift + 1}", RAW_TEMP, points)
-        for number in (1, 2):
-            scan[number][codes[f"code{number}"]] = values[f"c{number}scan"]
+        pair = tuple(min(max(trimmed[f"code{number}"] + shift, 0), 31) for number in (1, 2))
+        points += [(comparator, RAW_SUPPLY, RAW_TEMP, pair, f"c{comparator}s{shift + 1}")
+                   for comparator in (1, 2)]
+    values = static(env, trimmed, "scan", points)
+    scan = {1: {}, 2: {}}
+    for comparator, _, _, pair, label in points:
+        scan[comparator][pair[comparator - 1]] = values[label]
     return scan
 
 
@@ -348,8 +376,7 @@ def main():
     args = parser.parse_args()
     env = session.environment()
     trimmed = session.trim(env)
-    untrimmed = raw(env, trimmed)
-    kept = held(env, trimmed)
+    untrimmed, kept = offsets_static(env, trimmed)
 
     worst = max(kept.values(), key=abs)
     for name in ("code1", "code2"):

@@ -56,7 +56,7 @@ def main():
 
     # Held offset over supply and temperature with the chosen and the former codes
     for name in ("trim", "trim_100k"):
-        held = offset.held(env, found[name], f"held_{name}")
+        held = offset.held(env, found[name], f"held_{name}", chosen)
         print(f"{name}_trimmed_mv = {max(abs(value) for value in held.values()):.6g}")
 
 

@@ -88,7 +88,7 @@ corner at the origin. Positions are pin centres in um from that corner.
      - met2
      - x = 780.47, 781.85, 783.23; lower edge
      - Trim mode when high (weak pull-down inside, about 0.6 uA at 0.9 V),
-       reset active low, tester clock at 100 kHz
+       reset active low, tester clock at 20 kHz
    * - STRAP1[4:0], STRAP2[4:0]
      - input
      - met2
@@ -131,7 +131,7 @@ The following conditions hold for every figure of section 5.
      - constant current
      -
    * - Trim
-     - VOUT forced to 0.9 V, 27 C, CLK 100 kHz
+     - VOUT forced to 0.9 V, 27 C, CLK 20 kHz
      - section 7
 
 The corners are tt (0.9 V, 27 C, IP nominal), ss_cold (slow devices, high
@@ -285,7 +285,7 @@ than the load and the comparators is 0.0002 uA at tt, 0.0001 uA at ss_cold
 and 0.055 uA at ff_hot, where the core's own off-state current at 70 C
 remains. The sequencer's slow corner is timed with the ss_n40C_1v28 Liberty,
 the nearest to its 0.6 to 1.2 V supply that the kit has, and the fast corner
-with ff_n40C_1v95. The 50 ns clock of the flow is one two-hundredth of the
+with ff_n40C_1v95. The 50 ns clock of the flow is one thousandth of the
 trim clock's period, which covers the slower cells at 0.9 V.
 
 Of the seqreset cases, 48 hold RST_N low from time zero with the clock
@@ -399,10 +399,18 @@ Both codes are searched at the same time.
 2. Hold RST_N low, then release it.
 3. Wait until the 1 uF output has settled, then raise TRIM between two
    clock edges.
-4. Clock 25 cycles at 100 kHz. TM is high while the search runs, which
+4. Clock 25 cycles at 20 kHz. TM is high while the search runs, which
    clamps both switch gates low and shorts each comparator's inputs.
 5. Read CODE1, CODE2 and DONE after DONE has risen.
 6. Program STRAP1 and STRAP2 with the codes, and hold TRIM low in the field.
+
+The clock comes from the comparator's settling in trim mode (make settle,
+benches/blocks/cmp_settle.sp, schematic comparator with the extracted
+core's wiring on its slow nodes, 27 C, 0.9 V). The slowest step of 0.5 LSB
+across balance is the search's first trial at ss, where TM rises with the
+comparator's first stage at the rail: 37.3 us in the worst of three samples.
+The first of the three decisions of a bit is taken two clocks after the code
+moves, 100 us at 20 kHz, 2.7 times that. A faster clock is not supported.
 
 The timing below is the one that the sign-off benches apply.
 
@@ -421,21 +429,20 @@ The timing below is the one that the sign-off benches apply.
      - low before
    * - First rising edge of CLK
      - 5 us
-     - period 10 us, 100 ns edges
+     - period 50 us, 100 ns edges
    * - TRIM raised (100 ns edge)
      - 400 us
      - between two rising edges
    * - DONE high
-     - about 655 us
-     - 25 clocks after TRIM
+     - about 1655 us
+     - 25 clocks after the first edge with TRIM high
    * - CODE1, CODE2, DONE read
-     - 695 us
+     - 1695 us
      -
 
 Each bit takes five clocks: two to settle and three decisions, of which the
-majority decides. The forced supply draws 0.74 to 0.75 uA at tt, 0.54 uA at
-ss_cold and 1.01 to 1.05 uA at ff_hot during the search. The pins are driven
-through 1 kOhm into 1 pF in the benches.
+majority decides. ITRIM_SEARCH_FIGURES The pins are driven through 1 kOhm
+into 1 pF in the benches.
 
 8. Real-number model
 ====================

@@ -225,7 +225,7 @@ Sections 12 to 16 give their own runs. The figures of sections 3 and 5 to 8 come
 
 ## 12. Sequencer testbench and reset test
 
-The sequencer is checked in Icarus by two command benches, which compile rtl/hv_trimseq.sv from the working tree at every run. Bench seqtb (benches/seqtb.py, tests/rtl/tb_trimseq.sv) runs hv_trimseq against two comparator models (tests/rtl/hv_cmp_model.sv) at the tester's 100 kHz. Each model holds a raw offset, a table of 31 trim steps and a decision noise, all drawn from fixed seeds. DEC is the sign of the offset at the present code plus the noise, and it follows T1 or T2 12 us after the code moves, inside the two settling clocks. The steps are PTAT about 27 C, with a mean of exactly 0.48 mV and a spread of 0.475 LSB rms over 200 tables. Every step is at least 0.151 LSB, so the sweep is monotonic as on transistors. The decision noise is 10 uV rms (0.02 LSB), so every vote at an exact balance is random, while a trial half the smallest step from balance stays 3.5 sigma away. A search passes when each code lies within one code of the ideal code, which minimises the magnitude of the offset at the code in the model's own table. It must also take 26 edges (a start edge and 25 clocks), with TM high exactly while searching and T1 and T2 equal to CODE1 and CODE2.
+The sequencer is checked in Icarus by two command benches, which compile rtl/hv_trimseq.sv from the working tree at every run. Bench seqtb (benches/seqtb.py, tests/rtl/tb_trimseq.sv) runs hv_trimseq against two comparator models (tests/rtl/hv_cmp_model.sv) at the tester's clock, 20 kHz since section 20 (100 kHz before). Each model holds a raw offset, a table of 31 trim steps and a decision noise, all drawn from fixed seeds. DEC is the sign of the offset at the present code plus the noise, and it follows T1 or T2 37.3 us after the code moves, the slowest 0.5 LSB step of the settling bench (section 20; 12 us before), inside the two settling clocks of 100 us. The steps are PTAT about 27 C, with a mean of exactly 0.48 mV and a spread of 0.475 LSB rms over 200 tables. Every step is at least 0.151 LSB, so the sweep is monotonic as on transistors. The decision noise is 10 uV rms (0.02 LSB), so every vote at an exact balance is random, while a trial half the smallest step from balance stays 3.5 sigma away. A search passes when each code lies within one code of the ideal code, which minimises the magnitude of the offset at the code in the model's own table. It must also take 26 edges (a start edge and 25 clocks), with TM high exactly while searching and T1 and T2 equal to CODE1 and CODE2.
 
 The cases of seqtb are listed below.
 
@@ -286,7 +286,7 @@ The trim sequencer (rtl/hv_trimseq.sv, top hv_trimseq) is synthesised, placed an
 | Hold slack margin | 0.2 ns |
 | Die and core | 70 x 70 um die, 60 x 60 um core |
 
-The tester changes and strobes its pins within a fifth of the cycle, which gives the 10 ns budgets. The minimum delay of 0 ns assumes no hold time from the tester. The logic runs from VOUT, and the tester forces 0.9 V in trim mode at 100 kHz. The kit has no Liberty below 1.28 V, so the slow corner is timed at ss_n40C_1v28, above the real supply. The 50 ns period is one two-hundredth of the 10 us trim clock, and that ratio covers the slower cells at 0.9 V.
+The tester changes and strobes its pins within a fifth of the cycle, which gives the 10 ns budgets. The minimum delay of 0 ns assumes no hold time from the tester. The logic runs from VOUT, and the tester forces 0.9 V in trim mode at 20 kHz (100 kHz when this was written). The kit has no Liberty below 1.28 V, so the slow corner is timed at ss_n40C_1v28, above the real supply. The 50 ns period was one two-hundredth of the 10 us trim clock, and is one thousandth of the 50 us clock of section 20; that ratio covers the slower cells at 0.9 V.
 
 The bench counts route_violations as the detailed router's DRC markers after its last iteration (detailedroute__route__drc_errors in 5_2_route.json, which must equal the markers in 5_route_drc.rpt), plus the nets that check_antennas flags after routing. The flow's KLayout DRC (`make drc`) is not run by the bench, and LVS is not a flow step here. Setup and hold slack at each corner come from `report_checks -scenes CORNER -format slack_only` in the flow's own final-report session (flow/corner_slack.tcl), over every path group including recovery and removal. Their worst must agree with the flow's metrics finish__timing__setup__ws and finish__timing__hold__ws within 1 ps.
 
