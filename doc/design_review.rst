@@ -276,3 +276,73 @@ sections 17 and 18 name. DR17, DR18 and DR21 are still open.
        hides a turn-off-only shift.
      - Signed capacitor energy, held turn-off crossing printed.
      - Open.
+
+Review of the drawn macro
+-------------------------
+
+The findings below come from a review of the drawn macro as it stood at
+commit 03cf26e. DR22 and DR23 are answered with the runs that
+doc/design_notes.md section 20 names; DR24 to DR27 wait for their fixes and
+stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 28 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Status
+   * - DR22
+     - blocking
+     - At the tester's 100 kHz the search does not settle at the slow
+       corner: at ss_cold 5 of 10 samples end with both codes at 16, the
+       search's first trial, and the codes change with the time step.
+     - Measure the decision's settling in trim mode, choose the clock from
+       the slowest 0.5 LSB step with margin, and show the codes unchanged at
+       half the clock and at 100 ns and 1 us steps.
+     - Resolved. ``make settle`` (schematic comparator with the core's
+       wiring): slowest 0.5 LSB step 37.3 us, the first trial at ss; the
+       clock is 20 kHz, first vote at 100 us. ``make trim-sweep`` (extracted
+       core): all 60 codes of the offset row's samples equal at 20 kHz with
+       1 us and 100 ns steps and at 10 kHz. DR22_CI_TEXT
+   * - DR23
+     - serious
+     - CI took 2864 s and about 315 core-minutes on 8 cores, beyond a
+       2-core machine's 120 minutes.
+     - A budget of 30 minutes of wall time and 120 core-minutes, printed
+       by ``.ci/run``; faster methods compared with the old ones on the
+       same samples.
+     - Resolved. DR23_CI_TEXT
+   * - DR24
+     - serious
+     - Magic's antenna check of the macro finds 12 violations on the
+       channel nets, and a trim line inside hv_cmp may exceed the kit's
+       ratio; signoff runs no antenna check.
+     - Antenna diodes or metal jumps, and Magic's antenna check of hv_core
+       and the macro in make and CI.
+     - Open (signoff/pending DR24_antenna).
+   * - DR25
+     - serious
+     - The LEF has no DIRECTION or USE, its obstructions leave metal4 open
+       over comparator 1, and there is no black-box view.
+     - Whole-macro obstructions, pin directions and uses, one pin naming,
+       a black-box Verilog view.
+     - Open (signoff/pending DR25_lef).
+   * - DR26
+     - serious
+     - CLK and RST_N float in the field; a floating CLK draws 0.75 uA in
+       its clock buffer at 1.2 V and can toggle the flops.
+     - Weak pull-downs on CLK and RST_N, field decks with the logic pins
+       open, field levels in the datasheet.
+     - Open (signoff/pending DR26_pin_levels).
+   * - DR27
+     - serious
+     - The top bench cannot tell a right search from a wrong one: nominal
+       devices settle at code 16, the clock stops after 26 edges, and the
+       start-up mode never fails.
+     - A clock running on after DONE, a start-up mode that fails on TRIM
+       or TM, a recorded top run on two mismatch samples against a static
+       scan.
+     - Open (signoff/pending DR27_top_search).

@@ -119,6 +119,10 @@ Each bench has a target at CORNER (tt, ss_cold or ff_hot, default tt), run throu
 | `make top` | the drawn macro's bench: trim on the transistor sequencer, then harvest (signoff/hosvane_top.toml) |
 | `make top-startup` | start-up of the macro with TRIM open, at tt, outside CI |
 | `make top-straps` | the trim inputs following the straps at 0.6 V, ss_cold, outside CI |
+| `make settle` | the comparator's test-mode settling after trim code steps of 0.5, 1 and 2 LSB, at tt, ss and ff on three samples, into doc/data/cmp_settle.txt (outside CI); the tester clock comes from it |
+| `make trim-sweep` | the search of every offset sample at every corner at 20 kHz with 1 us and 100 ns steps, at 10 kHz and at the former 100 kHz, with the static offset of each found code's neighbours, into doc/data/trim_sweep.txt (outside CI) |
+| `make offset-compare` | the offset samples read by the static method and by the former ramp decks, into doc/data/offset_compare.txt (outside CI) |
+| `make harvest-compare` | the harvest samples, nominal runs and light point by the chosen method, the former one and a 70 ms reference, into doc/data/harvest_compare.txt (outside CI) |
 | `make compare-runs OLD=DIR` | each figure of two sign-off runs of the same samples side by side, and each bench's job minutes with `python3 benches/compare_runs.py --times`, after a change to a bench's method |
 
-Continuous integration runs `.ci/run`, which builds from source, runs `signoff run` on every configuration in signoff/ side by side, each into a folder outside the project that is moved to build/signoff/NAME when it ends, prints each configuration's log, verdict and wall time, and then runs the tests.
+Continuous integration runs `.ci/run`, which builds from source, runs `signoff run` on every configuration in signoff/ side by side, each into a folder outside the project that is moved to build/signoff/NAME when it ends, prints each configuration's log, verdict, wall time and CPU time, and then runs the tests; its last lines give the whole run's wall time and CPU time in core-minutes (user and system time of every process it ran).

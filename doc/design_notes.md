@@ -473,3 +473,75 @@ Rejected on the way:
 - KLU took 87 s on the trim deck against 82 s with the default solver. It halves the macro's trim (section 18) but not the core's.
 - A trim deck whose clock starts 35 us before TRIM was 30 % faster with the same codes. DONE is high before the first clock, so the measured end of the search moved, and the supply current moved by 0.7 %.
 - 40 us offset steps read up to 1.7 uV lower than 10 us steps, twice the shift of 20 us steps, for 22 % less time.
+
+## 20. The trim's timing, and CI inside its budget
+
+### 20.1 Settling of the decision in test mode
+
+At the tester's former 100 kHz clock the search did not settle at the slow corner. On the extracted core at ss_cold, sample 1, a trim deck of the offset bench (`signoff sim signoff/hosvane.toml offset --corner ss_cold --samples 2`, rerun by hand with DEC, TM, the trim bus and comparator 1's first stage saved) raised TM with code 16 at 405 us. The first stage (STAGE1, the drain of the 200/1 mirror output) left the rail at 0.90 V and DEC rose only at 447.8 us, 42.6 us later, after the three votes at 20, 30 and 40 us had read it low, so the search kept code 16 and then cleared every lower bit: codes 16 and 16 where 20 kHz finds 15 and 16. Near balance STAGE1 moves about 15 mV per LSB (0.466 V at code 24, 0.575 V at code 16 in that run) with a time constant of about 9 us, read from successive 10 us samples, and DEC's stage then slews its own node on the small current difference that this leaves.
+
+The block bench benches/blocks/cmp_settle.sp (`make settle`, doc/data/cmp_settle.txt) measures this on the schematic comparator with the extracted core's wiring capacitance on its slow nodes (STAGE1 91 fF, MIRROR 107 fF, SENSE_DRAIN 202 fF, BIAS 298 fF, SENSE_INT 226 fF, REF_INT 180 fF, DEC 66 fF), the kit buffers on the trim inputs and on DEC, at 27 C and 0.9 V, at tt, ss and ff with the corner's passives, on nominal devices and on mismatch seeds 1 and 2. In test mode the shunt ties both inputs to REF, so no input voltage moves the balance; an ideal current sink on the summing node, swept in DC, gives each code's threshold in the trim's own units and places the balance midway between two codes (0.5 LSB either side) or on a code (1 and 2 LSB). The settling time is from the code step to DEC's last crossing of half the supply, after the kit buffer.
+
+| Step | tt (3 samples) | ss (3 samples) | ff (3 samples) |
+|---|---|---|---|
+| 0.5 LSB across balance, TM held high | 9.6 to 13.6 us | 15.3 to 21.4 us | 1.4 to 9.7 us |
+| 1 LSB either side | 5.0 to 12.7 us | 7.7 to 19.8 us | 3.2 to 8.1 us |
+| 2 LSB either side | 5.5 to 9.8 us | 8.3 to 15.2 us | 3.4 to 6.3 us |
+| TM rising, code held 0.5 LSB from balance, sense at REF | 0 to 2.3 us | 0 to 14.4 us | 0 to 2.0 us |
+| The search's first trial: TM rising, sense 0.1 V above REF (first stage at the rail), code from 0 to 0.5 LSB from balance | 21.7 to 23.5 us | 34.4 to 37.3 us | 14.2 to 16.2 us |
+
+The slowest 0.5 LSB step is the first trial at ss: 37.3 us on seed 1. It is slow because STAGE1 starts at the rail, where harvest mode leaves it, and must fall about 0.3 V to DEC's trip point, which a 0.5 LSB overdrive passes by only a few mV, with STAGE1's time constant at a current of a few nA (2.28 nA per LSB at ss, 3.13 at tt, 4.24 at ff). A balance code held while TM rises, and steps between codes, settle two to three times faster.
+
+The tester clock is therefore 20 kHz (50 us). A bit's first vote is taken two clocks after the code moves, 100 us, 2.7 times the slowest 0.5 LSB settling; the second and third at 150 and 200 us. 25 kHz would give 80 us, 2.1 times the schematic figure but only 1.9 times the 42.6 us that the extracted core showed with an unknown overdrive, so it was not taken. The search takes 25 clocks, 1.25 ms, and the trim transient 1.7 ms. benches/session.py takes the clock, tests/rtl/tb_trimseq.sv runs at 50 us, and tests/rtl/hv_cmp_model.sv moves DEC 37.3 us after the code (12 us before).
+
+### 20.2 The search at other clocks and steps
+
+`make trim-sweep` (doc/data/trim_sweep.txt, benches/trimsweep.py, extracted core) searched every sample of the offset row at every corner, 10 each, at 20 kHz with 1 us as the largest step (the benches' setting), at 20 kHz with 100 ns, at 10 kHz with 1 us, and at the former 100 kHz with 100 ns. All 60 codes are the same in the first three; no code moved, so the list of misses is empty. The trim transient runs with 1 us steps.
+
+The former 100 kHz found a different code for 5 of 20 comparators at tt, 13 of 20 at ss_cold and 1 of 20 at ff_hot, and stopped at code 16 for 8, 14 and 5 of them; at ss_cold 5 of 10 samples have both codes at 16, as the CI run of 03cf26e showed. With the same static method, the held offset with the 20 kHz codes against the 100 kHz codes, sample by sample:
+
+| Corner | Held at 20 kHz, samples 1 to 10 (mV) | Held at 100 kHz (mV) | Worst |
+|---|---|---|---|
+| tt | 0.97 0.85 0.98 1.21 0.71 0.85 0.73 0.81 0.64 1.06 | 1.58 0.85 0.98 1.21 1.37 0.85 1.03 0.87 0.64 1.19 | 1.21 against 1.58 |
+| ss_cold | 1.02 0.94 1.09 1.15 0.79 1.01 0.82 0.67 0.69 1.10 | 1.69 2.15 1.09 0.63 1.52 1.95 1.60 0.95 1.89 1.86 | 1.15 against 2.15 |
+| ff_hot | 1.03 1.29 0.83 1.72 0.92 1.01 1.81 1.31 1.58 1.09 | 1.03 1.29 0.83 1.79 0.92 1.01 1.81 1.31 1.58 1.09 | 1.81 against 1.81 |
+
+The 100 kHz worst figures equal those of the CI run of 03cf26e (1.58, 2.15 and 1.81 mV), read there with the ramp decks. One sample holds less with the 100 kHz code (ss_cold sample 4, 0.63 against 1.15 mV), for the reason below.
+
+### 20.3 Is the found code the best one?
+
+The sweep also read the static offset at 27 C and 0.9 V for the found code and its two neighbours, in every sample of the sweep. In 56 of 60 comparators the code one below the found one has the smaller offset: the found code reads +0.09 to +1.02 mV, the one below −0.41 to +0.58 mV, and the one above +0.70 to +1.67 mV. The search balances the comparator in test mode, where the 2-unit late segment is off; in harvest it is on and moves the threshold late by about one LSB (0.69 mV at tt, datasheet section 6.3), by design, so that a switch turns off only after its current has reversed. The found code is thus the one just above the test-mode balance, as it should be, and the held offset carries the late segment's shift, as before.
+
+### 20.4 CI time
+
+Each bench's CPU time, unloaded, one ngspice process, on the extracted core of this machine:
+
+| Deck | Before | After |
+|---|---|---|
+| Trim transient | 43.7 to 48 s (100 kHz, 0.7 ms, 100 ns steps) | 16 s (20 kHz, 1.7 ms, 1 us steps) |
+| Offset at mid code | 5.4 s (ramp deck) | one static process for all 20 figures: 7.2 s |
+| Held offset, one temperature | 14.8 s (ramp deck at 27 C) | (in the same process) |
+| Harvest at tt | 58 s (70 ms, 5 us steps) | 19 to 24 s (35 ms, 10 us steps) |
+| Top bench trim, extracted macro | 608 to 667 s under CI's load (100 kHz) | 390 s alone (20 kHz) |
+| Top bench harvest, extracted macro | 844 to 993 s under CI's load | 162 s alone |
+| Start-up deck | 120 ms | ends at VOUT = 0.81 V, after its crossing |
+
+An offset job is thus about 23 s of CPU against about 98 s, and a harvest job about 36 s against about 106 s.
+
+**Offset: a static threshold.** The held offset is the sense voltage at which the switch gate crosses half of VOUT. An operating point finds it with the sense pin on a servo, V = 10 (VG − VOUT/2), the other sense pin at the supply (benches/offset.py). The gate then sits at VOUT/2 + V/10, off the threshold by V/10 over the comparator's gain of about 1000: under 2 uV for 25 mV of offset. A DC sweep of the sense pin read the same crossing within 0.2 uV but took about 0.1 s a point, each point near the threshold needing gmin steps; the servo's point takes 0.3 s. The sequencer cannot run in a DC analysis (d_cosim holds its outputs at zero), so the static deck takes spice/hosvane.spice with its A devices left out and the logic's outputs driven as with TRIM low: T1 and T2 from the strap pins, TM low. Every device is the IP's, in its order, so the mismatch draws are the trim's (the fingerprint check compares them), and the trim-bus fault's patch reaches it. One process reads all 20 figures of a sample, the temperature set with `option temp` before each group; on ss_cold sample 1 this read the same figures to six digits as one process per temperature.
+
+OFFSET_COMPARE_TEXT
+
+**Harvest: a start in steady state.** The former harvest started with the transducer capacitance empty. The source's current starts at zero phase, so the capacitance's voltage, the integral of a sine, has a positive mean, and the first cycles pumped VOUT about 60 mV above its steady state (0.984 V at tt against 0.922 V); 50 ms of settling then left it about 1 mV high, and the window's energy balance counted the capacitor's release (−1.41 nJ) as delivered power. The new start puts the transducer in its steady state: its capacitance at −VOUT (VN at VOUT, VP at ground, `.ic`), and VOUT at the level of the charge balance at the end of a conduction, 2 IP/π = 4 CP f V + ILOAD + ICMP, less what the load and the comparators take until the relay opens at 0.5 ms. ICMP is taken proportional to VOUT, 0.24 uA/V at 0 C and 0.94 uA/V at 70 C from the harvests at ss_cold and ff_hot, interpolated in temperature. At tt the output is then within 0.3 mV of its end after one cycle. The window is cycles 3 to 7 of a 35 ms run, with 10 us steps (5 us steps read eta within 0.005 points and veff within 0.0005 points in the same deck, for 71 s against 44 s over 70 ms). The balance misses where the switches' drops count: at ss_cold with the light load it starts 16 mV high, and the window was still settling. A run still settling is made once more from the level it approached, VOUT at the relay's phase in its last two cycles extrapolated with the output's time constant, COUT / (4 CP f) = 12.5 ms; the figures are the second run's, and the bench prints how many starts it took.
+
+HARVEST_COMPARE_TEXT
+
+**Start-up.** The start-up deck stops when VOUT passes 0.81 V, after the 0.8 V crossing that it measures and after both gates are driven. At tt it read 17.22 ms and 3.54 ms, the figures of the full 120 ms deck.
+
+**Top bench.** The top bench takes the clock from benches/session.py, so its trim simulates 1.67 ms in place of 0.67 ms: 390 s at tt alone with 2 us as the largest step; 5 us took 409 s, so the step stays. Its harvest takes the new start and window: 162 s at tt alone. At tt it found codes 16 and 16 in 25 clocks and harvested 0.922 V at 96.68 % (0.923 V and 96.98 % with the former start and window).
+
+CI_RUN_TEXT
+
+Rejected on the way:
+- A DC sweep of the sense pin for the static threshold, coarse and then fine: 13 s for 101 points, each point near the threshold taking about 100 Newton iterations with gmin steps.
+- A 5 us largest step in the top bench's trim: 409 s against 390 s.
