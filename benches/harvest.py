@@ -33,7 +33,7 @@ SETTLED       = 0.05        # largest change of stored energy, share of the load
 # after one cycle, where a start from an empty transducer first pumped it
 # 60 mV high (doc/design_notes.md, section 20). Three cycles of settling,
 # then a window of four; a run still settling there is made again from the
-# level it approached (run()).
+# level it approached, as long as the former runs (run()).
 T_STOP        = 35e-3
 WINDOW        = (3, 7)      # whole cycles measured
 MAX_STEP      = 10e-6
@@ -48,6 +48,9 @@ ICMP_PER_VOLT = (0.24e-6, 0.94e-6)
 # 50 ms of settling and a window of four cycles, 5 us steps
 FORMER = {"t_stop": 70e-3, "window": (10, 14), "max_step": 5e-6}
 FORMER_ICMP = 1e-6
+
+# Largest per-cycle ratio taken for a restart's extrapolation
+RESTART_RATIO_MAX = 0.95
 
 
 # ------------------------------------------------------------------------------
@@ -137,18 +140,23 @@ def settled(figures, iload, window):
 def restart_level(data):
     """Start level for a second run, from the end of the first.
 
-    VOUT at the relay's phase (T_RELEASE into a cycle) in the last two whole
-    cycles, extrapolated to the end of its exponential approach, whose time
-    constant is COUT / (4 CP f).
+    VOUT at the relay's phase (T_RELEASE into a cycle) in the last three
+    whole cycles, extrapolated to the end of its geometric approach. The
+    ratio of its last two changes is the approach's own; where the changes
+    do not shrink in one direction, the output's time constant COUT/(4 CP f)
+    stands in for it.
     """
     time, vout = data[:, measure_harvest.TIME], data[:, measure_harvest.VOUT]
     last = math.floor(time[-1] * FREQUENCY + 1e-9) - 1
-    if last < 1:
+    if last < 2:
         raise session.SimulationError("harvest: too short a run to restart from")
-    at = [(cycle / FREQUENCY) + T_RELEASE for cycle in (last - 1, last)]
-    previous, final = (float(numpy.interp(moment, time, vout)) for moment in at)
+    levels = [float(numpy.interp(cycle / FREQUENCY + T_RELEASE, time, vout))
+              for cycle in (last - 2, last - 1, last)]
+    first, second = levels[1] - levels[0], levels[2] - levels[1]
     ratio = math.exp(-4 * CP / COUT)
-    return min(max(final + (final - previous) * ratio / (1 - ratio), 0.5), 1.2)
+    if first * second > 0 and abs(second) < abs(first):
+        ratio = min(abs(second / first), RESTART_RATIO_MAX)
+    return min(max(levels[2] + second * ratio / (1 - ratio), 0.5), 1.2)
 
 
 def run(env, trimmed, ip_peak, iload, name="harvest", former=False, stop=T_STOP,
@@ -158,11 +166,14 @@ def run(env, trimmed, ip_peak, iload, name="harvest", former=False, stop=T_STOP,
     Where the charge balance misses the steady state by so much that the
     window is still settling (a corner where the switches' drops count, or
     a fault), the run is made once more from the level that the first one
-    approached; the figures are those of that second run.
+    approached, as long as the former runs (70 ms, window of cycles 10 to
+    14); the figures are those of that second run.
     """
     level = None
     for attempt in (1, 2):
         label = name if attempt == 1 else f"{name}_restart"
+        if attempt == 2:
+            stop, window = FORMER["t_stop"], FORMER["window"]
         session.measure(env, trimmed, label, bench(ip_peak, iload, env.temp, former, level),
                         analysis(label, stop, max_step=max_step))
         data = measure_harvest.load_waveform(env.run_dir / f"{label}.txt")
@@ -179,6 +190,7 @@ def run(env, trimmed, ip_peak, iload, name="harvest", former=False, stop=T_STOP,
             f"{figures['de_out_nj']:.3g} nJ in the window, over {100 * SETTLED:g} % of the "
             f"load's {load_nj:.3g} nJ")
     figures["starts"] = attempt
+    figures["window_start"] = window[0]
     return figures
 
 

@@ -530,7 +530,7 @@ An offset job is thus about 23 s of CPU against about 98 s, and a harvest job ab
 
 **Offset: a static threshold.** The held offset is the sense voltage at which the switch gate crosses half of VOUT. An operating point finds it with the sense pin on a servo, V = 10 (VG − VOUT/2), the other sense pin at the supply (benches/offset.py). The gate then sits at VOUT/2 + V/10, off the threshold by V/10 over the comparator's gain of about 1000: under 2 uV for 25 mV of offset. A DC sweep of the sense pin read the same crossing within 0.2 uV but took about 0.1 s a point, each point near the threshold needing gmin steps; the servo's point takes 0.3 s. The sequencer cannot run in a DC analysis (d_cosim holds its outputs at zero), so the static deck takes spice/hosvane.spice with its A devices left out and the logic's outputs driven as with TRIM low: T1 and T2 from the strap pins, TM low. Every device is the IP's, in its order, so the mismatch draws are the trim's (the fingerprint check compares them), and the trim-bus fault's patch reaches it. One process reads all 20 figures of a sample, the temperature set with `option temp` before each group; on ss_cold sample 1 this read the same figures to six digits as one process per temperature.
 
-OFFSET_COMPARE_TEXT
+`make offset-compare` (doc/data/offset_compare.txt, extracted core) read every sample of the offset row at every corner with both methods after the same trim. The 20 figures of each sample (untrimmed at mid code, held at three supplies and three temperatures, both comparators) agree within 3.74 uV: at most 3.24 uV at tt, 3.74 uV at ss_cold and 1.59 uV at ff_hot. The largest differences are at 0.6 V, where the ramp decks read lower, as their own 2 uV against 10 us steps (section 19) lets them. The stated tolerance is 5 uV, half of the datasheet's 0.01 mV; the static method holds no ramp rate or time step, so where they differ it is taken as the more accurate.
 
 **Harvest: a start in steady state.** The former harvest started with the transducer capacitance empty. The source's current starts at zero phase, so the capacitance's voltage, the integral of a sine, has a positive mean, and the first cycles pumped VOUT about 60 mV above its steady state (0.984 V at tt against 0.922 V); 50 ms of settling then left it about 1 mV high, and the window's energy balance counted the capacitor's release (−1.41 nJ) as delivered power. The new start puts the transducer in its steady state: its capacitance at −VOUT (VN at VOUT, VP at ground, `.ic`), and VOUT at the level of the charge balance at the end of a conduction, 2 IP/π = 4 CP f V + ILOAD + ICMP, less what the load and the comparators take until the relay opens at 0.5 ms. ICMP is taken proportional to VOUT, 0.24 uA/V at 0 C and 0.94 uA/V at 70 C from the harvests at ss_cold and ff_hot, interpolated in temperature. At tt the output is then within 0.3 mV of its end after one cycle. The window is cycles 3 to 7 of a 35 ms run, with 10 us steps (5 us steps read eta within 0.005 points and veff within 0.0005 points in the same deck, for 71 s against 44 s over 70 ms). The balance misses where the switches' drops count: at ss_cold with the light load it starts 16 mV high, and the window was still settling. A run still settling is made once more from the level it approached, VOUT at the relay's phase in its last two cycles extrapolated with the output's time constant, COUT / (4 CP f) = 12.5 ms; the figures are the second run's, and the bench prints how many starts it took.
 
