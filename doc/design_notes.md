@@ -534,7 +534,7 @@ An offset job is thus about 23 s of CPU against about 98 s, and a harvest job ab
 
 **Harvest: a start in steady state.** The former harvest started with the transducer capacitance empty. The source's current starts at zero phase, so the capacitance's voltage, the integral of a sine, has a positive mean, and the first cycles pumped VOUT about 60 mV above its steady state (0.984 V at tt against 0.922 V); 50 ms of settling then left it about 1 mV high, and the window's energy balance counted the capacitor's release (−1.41 nJ) as delivered power. The new start puts the transducer in its steady state: its capacitance at −VOUT (VN at VOUT, VP at ground, `.ic`), and VOUT at the level of the charge balance at the end of a conduction, 2 IP/π = 4 CP f V + ILOAD + ICMP, less what the load and the comparators take until the relay opens at 0.5 ms. ICMP is taken proportional to VOUT, 0.24 uA/V at 0 C and 0.94 uA/V at 70 C from the harvests at ss_cold and ff_hot, interpolated in temperature. At tt the output is then within 0.3 mV of its end after one cycle. The window is cycles 3 to 7 of a 35 ms run, with 10 us steps (5 us steps read eta within 0.005 points and veff within 0.0005 points in the same deck, for 71 s against 44 s over 70 ms). The balance misses where the switches' drops count: at ss_cold with the light load it starts 16 mV high, and the window was still settling. A run still settling is made once more from the level it approached, VOUT at the relay's phase in its last two cycles extrapolated with the output's time constant, COUT / (4 CP f) = 12.5 ms; the figures are the second run's, and the bench prints how many starts it took.
 
-HARVEST_COMPARE_TEXT
+`make harvest-compare` (doc/data/harvest_compare.txt, extracted core) ran the harvest row's 5 samples, the nominal run and the light point (IP = 110 uA, ILoad = 5 uA) at every corner with three methods after the same trim: the chosen one, the former one, and a reference that takes the new start and runs 70 ms with 5 us steps, read over cycles 10 to 14. Against the reference the chosen method reads eta within 0.17 points, veff within 0.06 points and VOUT within 0.5 mV everywhere but the light point at ss_cold, where it took its second start and reads 0.67 points below; there the reference itself is still settling (−0.56 nJ in its window, about 0.7 % of the input energy) and the chosen run is not (−0.06 nJ). The former method read eta up to 0.37 points high at the specification's point and 2.47 points high at the light point at ss_cold, the capacitor's release of 1.2 to 2.3 nJ counted as delivered power (DR21), and VOUT up to 2.4 mV high. The stated tolerance is 0.2 points of eta and veff and 1 mV of VOUT against a settled reference; where the two differ, the run whose window is settled is taken as the more accurate. The row figures therefore move: eta at tt reads about 96.7 % where it read 97.0 %, and the light point at ss_cold about 91.7 % where it read 94.8 %.
 
 **Start-up.** The start-up deck stops when VOUT passes 0.81 V, after the 0.8 V crossing that it measures and after both gates are driven. At tt it read 17.22 ms and 3.54 ms, the figures of the full 120 ms deck.
 
