@@ -33,7 +33,7 @@ SETTLED       = 0.05        # largest change of stored energy, share of the load
 # after one cycle, where a start from an empty transducer first pumped it
 # 60 mV high (doc/design_notes.md, section 20). Three cycles of settling,
 # then a window of four; a run still settling there is made again from the
-# level it approached, as long as the former runs (run()).
+# level it approached (run()).
 T_STOP        = 35e-3
 WINDOW        = (3, 7)      # whole cycles measured
 MAX_STEP      = 10e-6
@@ -166,14 +166,11 @@ def run(env, trimmed, ip_peak, iload, name="harvest", former=False, stop=T_STOP,
     Where the charge balance misses the steady state by so much that the
     window is still settling (a corner where the switches' drops count, or
     a fault), the run is made once more from the level that the first one
-    approached, as long as the former runs (70 ms, window of cycles 10 to
-    14); the figures are those of that second run.
+    approached; the figures are those of that second run.
     """
     level = None
     for attempt in (1, 2):
         label = name if attempt == 1 else f"{name}_restart"
-        if attempt == 2:
-            stop, window = FORMER["t_stop"], FORMER["window"]
         session.measure(env, trimmed, label, bench(ip_peak, iload, env.temp, former, level),
                         analysis(label, stop, max_step=max_step))
         data = measure_harvest.load_waveform(env.run_dir / f"{label}.txt")

@@ -34,9 +34,12 @@ HAND_CORNERS = {
 VTRIM         = 0.9                # forced VOUT (V)
 TEMP_TRIM     = 27.0               # trim temperature (C)
 T_CLOCK       = 50e-6              # tester clock, 20 kHz
-T_CLOCK_START = 5e-6               # first rising clock edge
 T_RESET       = 100e-6             # RST_N released
 T_TRIM        = 400e-6             # TRIM raised, 5 us before a rising edge
+# The clock runs from one period before TRIM: its edges before then find
+# the sequencer idle and cost a transient's time steps (a quarter of the
+# trim deck's time at tt, with the same codes and supply current)
+T_CLOCK_START = T_TRIM - T_CLOCK + 5e-6   # first rising clock edge, 355 us
 SEARCH_CLOCKS = 25
 TRIM_MAX_STEP = 1e-6               # largest step of the trim transient
 
@@ -249,11 +252,13 @@ Srelay  force vout relay_coil 0 hv_relay
 Vcoil   relay_coil 0 pwl(0 1 {{t_release}} 1 {{t_release+1u}} 0)
 .model  hv_relay sw vt=0.5 vh=0.1 ron=20 roff=1e10
 
-* Pins through 1 kOhm into 1 pF of tester wiring, 100 ns edges
+* Pins through 1 kOhm into 1 pF of tester wiring, 100 ns edges. RST_N is
+* pulled low at 5 us, as in the field, so that Icarus sees a falling edge
+* and every flop takes its reset value before the clock runs.
 Vclk    clk_drive 0 pulse(0 {{vtrim}} {T_CLOCK_START:g} 100n 100n {clock / 2 - 100e-9:g} {clock:g})
 Rclk    clk_drive clk 1k
 Cclk    clk 0 1p
-Vrst    rst_drive 0 pwl(0 0 {T_RESET:g} 0 {T_RESET + 100e-9:g} {{vtrim}})
+Vrst    rst_drive 0 pwl(0 {{vtrim}} {COSIM_DELAY:g} {{vtrim}} {T_FIELD_RESET:g} {{vtrim}} {T_FIELD_RESET + 100e-9:g} 0 {T_RESET:g} 0 {T_RESET + 100e-9:g} {{vtrim}})
 Rrst    rst_drive rst_n 1k
 Crst    rst_n 0 1p
 Vtrim   trim_drive 0 pwl(0 0 {T_TRIM:g} 0 {T_TRIM + 100e-9:g} {{vtrim}})

@@ -50,6 +50,13 @@ T_READ        = T_LAST_EDGE + 10e-6     # CODE and DONE read, clock low
 T_TRIM_STOP   = T_READ + 5e-6
 TRIM_MAX_STEP = 2e-6
 
+# The macro's harvest starts in steady state as the core's (benches/harvest.py)
+# and is read over cycles 2 to 4 of a 20 ms run: its row is the mean VOUT,
+# which the core's harvests read within 0.9 mV of a 70 ms reference there
+# (doc/design_notes.md, section 20)
+HARVEST_STOP   = 20e-3
+HARVEST_WINDOW = (2, 4)
+
 # ------------------------------------------------------------------------------
 # Recorded runs: start-up with TRIM open, strap check
 # ------------------------------------------------------------------------------
@@ -394,7 +401,7 @@ def first_crossing(table, name, level):
 
 def check_settled(figures, iload):
     """The output's stored energy moves by at most harvest.SETTLED of the load's."""
-    start, end = harvest.WINDOW
+    start, end = HARVEST_WINDOW
     load_nj = 1e9 * iload * figures["vout_v"] * (end - start) / harvest.FREQUENCY
     if abs(figures["de_out_nj"]) > harvest.SETTLED * load_nj:
         raise MeasureError(
@@ -505,7 +512,7 @@ def harvest_deck(env, trimmed, ip_peak, iload):
 set num_threads=1
 option temp={env.temp:g}
 save {saves}
-tran 2u {harvest.T_STOP:g} 0 {harvest.MAX_STEP:g}
+tran 2u {HARVEST_STOP:g} 0 {harvest.MAX_STEP:g}
 {save_table("harvest", wave)}
 {save_table("harvest_bus", bus)}
 show m : delvto
@@ -534,7 +541,7 @@ def harvest_figures(wave_path, bus_path, trimmed, iload):
     """
     table = load_table(wave_path, ("vp", "vn", "vout", "i_in", "gn1", "gn2"))
     data = np.insert(table.data, measure_harvest.I_VDDC, 0.0, axis=1)
-    start, end = harvest.WINDOW
+    start, end = HARVEST_WINDOW
     figures = measure_harvest.measure(data, iload, start, end, harvest.COUT, harvest.FREQUENCY)
     check_settled(figures, iload)
 

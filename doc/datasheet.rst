@@ -426,9 +426,12 @@ The timing below is the one that the sign-off benches apply.
      - through 20 Ohm
    * - RST_N released (100 ns edge)
      - 100 us
-     - low before
-   * - First rising edge of CLK
+     -
+   * - RST_N pulled low (100 ns edge)
      - 5 us
+     - high from the start
+   * - First rising edge of CLK
+     - 355 us
      - period 50 us, 100 ns edges
    * - TRIM raised (100 ns edge)
      - 400 us

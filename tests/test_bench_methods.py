@@ -37,7 +37,7 @@ def test_trim_timing_follows_the_clock(clock):
 def test_trim_deck_takes_the_clock_and_step():
     timing = session.TrimTiming(clock=100e-6, max_step=100e-9)
     text = session.tester(timing) + session.trim_control(timing)
-    assert re.search(r"pulse\(0 \{vtrim\} 5e-06 100n 100n 4\.99e-05 0\.0001\)", text)
+    assert re.search(r"pulse\(0 \{vtrim\} 0\.000355 100n 100n 4\.99e-05 0\.0001\)", text)
     assert f"tran 100n {timing.stop:g} 0 1e-07" in text
     assert f"at={timing.read:g}" in text
 

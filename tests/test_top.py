@@ -282,7 +282,7 @@ ILOAD = 20e-6
 
 def harvest_files(tmp_path, vout_of_time=None, code1=17, code2=9, wrong_bit=None):
     """Harvest waveforms with a known bridge current, and the trim bus at the codes."""
-    start, end = top.harvest.WINDOW
+    start, end = top.HARVEST_WINDOW
     time = np.linspace(0.0, (end + 0.5) / top.harvest.FREQUENCY, 40001)
     theta = 2 * math.pi * top.harvest.FREQUENCY * time
     vout = np.full_like(time, VOUT) if vout_of_time is None else vout_of_time(time)
@@ -326,7 +326,7 @@ def test_harvest_figures_mean_of_a_rippling_output(tmp_path):
 
 
 def test_harvest_still_settling_fails(tmp_path):
-    start, _ = top.harvest.WINDOW
+    start, _ = top.HARVEST_WINDOW
     t0 = start / top.harvest.FREQUENCY
 
     def rising(time):

@@ -496,7 +496,7 @@ The tester clock is therefore 20 kHz (50 us). A bit's first vote is taken two cl
 
 ### 20.2 The search at other clocks and steps
 
-`make trim-sweep` (doc/data/trim_sweep.txt, benches/trimsweep.py, extracted core) searched every sample of the offset row at every corner, 10 each, at 20 kHz with 1 us as the largest step (the benches' setting), at 20 kHz with 100 ns, at 10 kHz with 1 us, and at the former 100 kHz with 100 ns. All 60 codes are the same in the first three; no code moved, so the list of misses is empty. The trim transient runs with 1 us steps.
+`make trim-sweep` (doc/data/trim_sweep.txt, benches/trimsweep.py, extracted core) searched every sample of the offset row at every corner, 10 each, at 20 kHz with 1 us as the largest step (the benches' setting), at 20 kHz with 100 ns, at 10 kHz with 1 us, and at the former 100 kHz with 100 ns. All 60 codes are the same in the first three; no code moved, so the list of misses is empty. The trim transient runs with 1 us steps. The tables under doc/data name the commit at which each was written. The sweep's tt and first ss_cold samples read their offsets with one static process per temperature, the later ones with the single process of section 20.4, which read the same figures to six digits.
 
 The former 100 kHz found a different code for 5 of 20 comparators at tt, 13 of 20 at ss_cold and 1 of 20 at ff_hot, and stopped at code 16 for 8, 14 and 5 of them; at ss_cold 5 of 10 samples have both codes at 16, as the CI run of 03cf26e showed. With the same static method, the held offset with the 20 kHz codes against the 100 kHz codes, sample by sample:
 
