@@ -161,14 +161,14 @@ Icarus.
      - Source
    * - Power efficiency, IP = 150 uA, ILoad = 20 uA (eta)
      - ≥ 75 %
-     - 96.7 %
-     - 95.2 %
-     - 94.9 %
+     - 96.6 %
+     - 95.1 %
+     - 94.6 %
      - 5
      - extracted
    * - Voltage efficiency, VOUT over the peak of \|VP - VN\| (veff)
      - ≥ 90 %
-     - 97.9 %
+     - 98.0 %
      - 95.5 %
      - 98.1 %
      - 5
@@ -177,12 +177,12 @@ Icarus.
      - ≥ 0.6 V
      - 0.922 V
      - 0.805 V
-     - 1.036 V
+     - 1.035 V
      - 5
      - extracted
    * - Mean VOUT at typical, nominal devices (function_tt)
      - ≥ 0.8 V
-     - 0.923 V
+     - 0.922 V
      -
      -
      - nominal
@@ -196,15 +196,15 @@ Icarus.
      - extracted
    * - Comparator current, both, cycle mean (icmp)
      - ≤ 2 uA
-     - 0.50 uA
+     - 0.49 uA
      - 0.20 uA
      - 0.98 uA
      - 5
      - extracted
    * - Offset after trim, held over 0.6 to 1.2 V and 0 to 70 C (offset_trimmed)
      - ≤ 3 mV
-     - 1.58 mV
-     - 2.15 mV
+     - 1.21 mV
+     - 1.15 mV
      - 1.81 mV
      - 10
      - extracted
@@ -231,16 +231,16 @@ Icarus.
      - extracted
    * - Model against transistors, power efficiency (model_eta)
      - ≤ 3 pts
-     - 0.47 pts
-     - 0.60 pts
-     - 0.44 pts
+     - 0.17 pts
+     - 0.39 pts
+     - 0.07 pts
      - nominal
      - model and extracted
    * - Stretch: power efficiency, IP = 110 uA, ILoad = 5 uA (eta_light)
      - ≥ 75 %
-     - 93.3 %
-     - 94.8 %
-     - 87.0 %
+     - 92.2 %
+     - 92.2 %
+     - 85.9 %
      - nominal
      - extracted
    * - Sequencer testbench, trims that miss one LSB (seq_bench)
@@ -444,8 +444,9 @@ The timing below is the one that the sign-off benches apply.
      -
 
 Each bit takes five clocks: two to settle and three decisions, of which the
-majority decides. ITRIM_SEARCH_FIGURES The pins are driven through 1 kOhm
-into 1 pF in the benches.
+majority decides. The forced supply draws 0.74 to 0.77 uA at tt, 0.53 to
+0.56 uA at ss_cold and 1.03 to 1.08 uA at ff_hot during the search. The pins
+are driven through 1 kOhm into 1 pF in the benches.
 
 8. Real-number model
 ====================
@@ -484,53 +485,53 @@ gives each term beside the transistor figure that it stands for.
      - ff_hot, extracted
    * - Mean VOUT
      - 0.922 V
-     - 0.923 V
+     - 0.922 V
      - 0.805 V
-     - 0.806 V
+     - 0.805 V
      - 1.033 V
-     - 1.036 V
+     - 1.035 V
    * - Peak of \|VP - VN\|
      - 0.941 V
-     - 0.943 V
+     - 0.941 V
      - 0.844 V
-     - 0.844 V
+     - 0.843 V
      - 1.053 V
-     - 1.056 V
+     - 1.054 V
    * - Comparator current
      - 0.486 uA
      - 0.490 uA
      - 0.192 uA
      - 0.193 uA
      - 0.965 uA
-     - 0.971 uA
+     - 0.970 uA
    * - Returned charge per cycle
      - 0.063 nC
-     - 0.069 nC
+     - 0.062 nC
      - 0.083 nC
-     - 0.087 nC
+     - 0.081 nC
      - 0.00002 nC
-     - 0.00002 nC
+     - 0.00001 nC
    * - Forward input current
      - 20.49 uA
-     - 20.43 uA
+     - 20.49 uA
      - 20.20 uA
-     - 20.14 uA
+     - 20.18 uA
      - 21.01 uA
-     - 20.94 uA
+     - 21.02 uA
    * - Forward input power
      - 19.10 uW
-     - 19.04 uW
+     - 19.08 uW
      - 16.99 uW
-     - 16.90 uW
+     - 16.93 uW
      - 21.85 uW
-     - 21.81 uW
+     - 21.87 uW
    * - Power efficiency
      - 96.5 %
-     - 97.0 %
+     - 96.7 %
      - 94.8 %
-     - 95.4 %
+     - 95.2 %
      - 94.6 %
-     - 95.0 %
+     - 94.6 %
 
 The model's conduction time is 0.78, 0.79 and 0.76 ms per half-cycle at tt,
 ss_cold and ff_hot, with a switch drop at peak current of 11.6, 29.4 and
@@ -561,10 +562,10 @@ The core and the sequencer have the following areas.
 .. image:: hv_trimseq_routed.png
 
 The figures of sections 5, 6.2, 6.3, 7 and 8 come from ``signoff run
-signoff/hosvane.toml`` in ``.ci/run`` on a clean clone of commit 7decdc3,
-except the sequencer's slacks and cell count, which come from the same run
-in ``.ci/run`` on a clean clone of commit 2b2af5a, whose flow places the
-sequencer's pins for the macro.
+signoff/hosvane.toml`` in ``.ci/run`` on a clean clone of commit fac5ee0,
+with the trim at the 20 kHz clock, the held offset read as a static
+threshold and the harvest started in the transducer's steady state
+(doc/design_notes.md section 20).
 Their transistor figures were simulated on the extracted core, and the
 model's figures are marked as such.
 Section 6.1 and its table come from ``make model-sweep`` at commit bfcb265,

@@ -306,7 +306,13 @@ stand in signoff/pending.
        wiring): slowest 0.5 LSB step 37.3 us, the first trial at ss; the
        clock is 20 kHz, first vote at 100 us. ``make trim-sweep`` (extracted
        core): all 60 codes of the offset row's samples equal at 20 kHz with
-       1 us and 100 ns steps and at 10 kHz. DR22_CI_TEXT
+       1 us and 100 ns steps and at 10 kHz. In ``.ci/run`` on a clean
+       clone of commit fac5ee0, offset_trimmed: met, 1.21, 1.15 and
+       1.81 mV at tt, ss_cold and ff_hot (1.58, 2.15 and 1.81 mV at
+       100 kHz), and every configuration ended SIGNOFF PASS. In 56 of 60
+       comparators the code below the found one holds less offset at 27 C
+       and 0.9 V, by the late segment's designed shift
+       (doc/design_notes.md section 20.3).
    * - DR23
      - serious
      - CI took 2864 s and about 315 core-minutes on 8 cores, beyond a
@@ -314,7 +320,13 @@ stand in signoff/pending.
      - A budget of 30 minutes of wall time and 120 core-minutes, printed
        by ``.ci/run``; faster methods compared with the old ones on the
        same samples.
-     - Resolved. DR23_CI_TEXT
+     - Resolved. ``.ci/run`` on a clean clone of commit fac5ee0 with an
+       empty HOME on 8 cores: exit 0 in 1246 s and 117.5 core-minutes as
+       it prints them (hosvane 80.3, hosvane_top 30.6, hv_core 4.1). The
+       static offset reads within 3.74 uV of the ramp decks on all 30
+       samples (``make offset-compare``), and the harvest within 0.17
+       points of eta of a settled 70 ms reference, 0.67 points at the one
+       point whose reference was still settling (``make harvest-compare``).
    * - DR24
      - serious
      - Magic's antenna check of the macro finds 12 violations on the

@@ -518,29 +518,50 @@ Each bench's CPU time, unloaded, one ngspice process, on the extracted core of t
 
 | Deck | Before | After |
 |---|---|---|
-| Trim transient | 43.7 to 48 s (100 kHz, 0.7 ms, 100 ns steps) | 16 s (20 kHz, 1.7 ms, 1 us steps) |
+| Trim transient | 43.7 to 48 s (100 kHz, 0.7 ms, 100 ns steps) | 13.7 s (20 kHz, 1.7 ms, 1 us steps); 12.1 s with the clock from 355 us (CI runs below) |
 | Offset at mid code | 5.4 s (ramp deck) | one static process for all 20 figures: 7.2 s |
 | Held offset, one temperature | 14.8 s (ramp deck at 27 C) | (in the same process) |
 | Harvest at tt | 58 s (70 ms, 5 us steps) | 19 to 24 s (35 ms, 10 us steps) |
 | Top bench trim, extracted macro | 608 to 667 s under CI's load (100 kHz) | 390 s alone (20 kHz) |
-| Top bench harvest, extracted macro | 844 to 993 s under CI's load | 162 s alone |
+| Top bench harvest, extracted macro | 844 to 993 s under CI's load | 162 s alone over 35 ms; 100 to 182 s under the final run's load over 20 ms |
 | Start-up deck | 120 ms | ends at VOUT = 0.81 V, after its crossing |
 
-An offset job is thus about 23 s of CPU against about 98 s, and a harvest job about 36 s against about 106 s.
+An offset job is thus about 20 s of CPU alone against about 98 s, and a harvest job about 32 s against about 106 s.
 
 **Offset: a static threshold.** The held offset is the sense voltage at which the switch gate crosses half of VOUT. An operating point finds it with the sense pin on a servo, V = 10 (VG − VOUT/2), the other sense pin at the supply (benches/offset.py). The gate then sits at VOUT/2 + V/10, off the threshold by V/10 over the comparator's gain of about 1000: under 2 uV for 25 mV of offset. A DC sweep of the sense pin read the same crossing within 0.2 uV but took about 0.1 s a point, each point near the threshold needing gmin steps; the servo's point takes 0.3 s. The sequencer cannot run in a DC analysis (d_cosim holds its outputs at zero), so the static deck takes spice/hosvane.spice with its A devices left out and the logic's outputs driven as with TRIM low: T1 and T2 from the strap pins, TM low. Every device is the IP's, in its order, so the mismatch draws are the trim's (the fingerprint check compares them), and the trim-bus fault's patch reaches it. One process reads all 20 figures of a sample, the temperature set with `option temp` before each group; on ss_cold sample 1 this read the same figures to six digits as one process per temperature.
 
 `make offset-compare` (doc/data/offset_compare.txt, extracted core) read every sample of the offset row at every corner with both methods after the same trim. The 20 figures of each sample (untrimmed at mid code, held at three supplies and three temperatures, both comparators) agree within 3.74 uV: at most 3.24 uV at tt, 3.74 uV at ss_cold and 1.59 uV at ff_hot. The largest differences are at 0.6 V, where the ramp decks read lower, as their own 2 uV against 10 us steps (section 19) lets them. The stated tolerance is 5 uV, half of the datasheet's 0.01 mV; the static method holds no ramp rate or time step, so where they differ it is taken as the more accurate.
 
-**Harvest: a start in steady state.** The former harvest started with the transducer capacitance empty. The source's current starts at zero phase, so the capacitance's voltage, the integral of a sine, has a positive mean, and the first cycles pumped VOUT about 60 mV above its steady state (0.984 V at tt against 0.922 V); 50 ms of settling then left it about 1 mV high, and the window's energy balance counted the capacitor's release (−1.41 nJ) as delivered power. The new start puts the transducer in its steady state: its capacitance at −VOUT (VN at VOUT, VP at ground, `.ic`), and VOUT at the level of the charge balance at the end of a conduction, 2 IP/π = 4 CP f V + ILOAD + ICMP, less what the load and the comparators take until the relay opens at 0.5 ms. ICMP is taken proportional to VOUT, 0.24 uA/V at 0 C and 0.94 uA/V at 70 C from the harvests at ss_cold and ff_hot, interpolated in temperature. At tt the output is then within 0.3 mV of its end after one cycle. The window is cycles 3 to 7 of a 35 ms run, with 10 us steps (5 us steps read eta within 0.005 points and veff within 0.0005 points in the same deck, for 71 s against 44 s over 70 ms). The balance misses where the switches' drops count: at ss_cold with the light load it starts 16 mV high, and the window was still settling. A run still settling is made once more from the level it approached, VOUT at the relay's phase in its last two cycles extrapolated with the output's time constant, COUT / (4 CP f) = 12.5 ms; the figures are the second run's, and the bench prints how many starts it took.
+**Harvest: a start in steady state.** The former harvest started with the transducer capacitance empty. The source's current starts at zero phase, so the capacitance's voltage, the integral of a sine, has a positive mean, and the first cycles pumped VOUT about 60 mV above its steady state (0.984 V at tt against 0.922 V); 50 ms of settling then left it about 1 mV high, and the window's energy balance counted the capacitor's release (−1.41 nJ) as delivered power. The new start puts the transducer in its steady state: its capacitance at −VOUT (VN at VOUT, VP at ground, `.ic`), and VOUT at the level of the charge balance at the end of a conduction, 2 IP/π = 4 CP f V + ILOAD + ICMP, less what the load and the comparators take until the relay opens at 0.5 ms. ICMP is taken proportional to VOUT, 0.24 uA/V at 0 C and 0.94 uA/V at 70 C from the harvests at ss_cold and ff_hot, interpolated in temperature. At tt the output is then within 0.3 mV of its end after one cycle. The window is cycles 3 to 7 of a 35 ms run, with 10 us steps (5 us steps read eta within 0.005 points and veff within 0.0005 points in the same deck, for 71 s against 44 s over 70 ms). The balance misses where the switches' drops count: at ss_cold with the light load it starts 16 mV high, and the window was still settling. A run still settling is made once more, as long, from the level it approached: VOUT at the relay's phase in its last three cycles, extrapolated with the ratio of its last two changes (the output's time constant COUT / (4 CP f) = 12.5 ms stands in where the changes do not shrink); the figures are the second run's, and the bench prints how many starts it took. In a copy with the switch-length fault, run by hand at ss_cold, the output at the light point falls with a time constant of about 50 ms and no second start settled, at 35 or at 70 ms; the fault's check reruns only veff's samples, which settle after their second start.
 
 `make harvest-compare` (doc/data/harvest_compare.txt, extracted core) ran the harvest row's 5 samples, the nominal run and the light point (IP = 110 uA, ILoad = 5 uA) at every corner with three methods after the same trim: the chosen one, the former one, and a reference that takes the new start and runs 70 ms with 5 us steps, read over cycles 10 to 14. Against the reference the chosen method reads eta within 0.17 points, veff within 0.06 points and VOUT within 0.5 mV everywhere but the light point at ss_cold, where it took its second start and reads 0.67 points below; there the reference itself is still settling (−0.56 nJ in its window, about 0.7 % of the input energy) and the chosen run is not (−0.06 nJ). The former method read eta up to 0.37 points high at the specification's point and 2.47 points high at the light point at ss_cold, the capacitor's release of 1.2 to 2.3 nJ counted as delivered power (DR21), and VOUT up to 2.4 mV high. The stated tolerance is 0.2 points of eta and veff and 1 mV of VOUT against a settled reference; where the two differ, the run whose window is settled is taken as the more accurate. The row figures therefore move: eta at tt reads about 96.7 % where it read 97.0 %, and the light point at ss_cold about 91.7 % where it read 94.8 %.
 
 **Start-up.** The start-up deck stops when VOUT passes 0.81 V, after the 0.8 V crossing that it measures and after both gates are driven. At tt it read 17.22 ms and 3.54 ms, the figures of the full 120 ms deck.
 
-**Top bench.** The top bench takes the clock from benches/session.py, so its trim simulates 1.67 ms in place of 0.67 ms: 390 s at tt alone with 2 us as the largest step; 5 us took 409 s, so the step stays. Its harvest takes the new start and window: 162 s at tt alone. At tt it found codes 16 and 16 in 25 clocks and harvested 0.922 V at 96.68 % (0.923 V and 96.98 % with the former start and window).
+**Top bench.** The top bench takes the clock from benches/session.py, so its trim simulates 1.67 ms in place of 0.67 ms: 390 s at tt alone with 2 us as the largest step; 5 us took 409 s, so the step stays. Its harvest takes the new start: 162 s at tt alone over 35 ms, and it is now read over cycles 2 to 4 of 20 ms (below). At tt it found codes 16 and 16 in 25 clocks and harvested 0.922 V at 96.68 % (0.923 V and 96.98 % with the former start and window).
 
-CI_RUN_TEXT
+**CI runs.** The first attempt, `.ci/run` on a clean clone of commit 927da40 with an empty HOME on 8 cores, was green in 1401 s, with hosvane at 115.7, hosvane_top at 32.3, hv_core at 4.6 and the tests at 0.6 core-minutes. The build's and the whole run's CPU time printed 0.0, because `$(child_cpu)` ran the builtin `times` in a command substitution, a subshell that had waited for nothing; .ci/run now writes both to a file from its own shell. With the build at about 2 core-minutes that run took about 155 core-minutes, over the budget of 120.
+
+CPU time on this machine grows when every core is busy: eight copies of the same trim deck side by side took 15.7 to 24.9 s of CPU each (mean 20.2 s) against 13.7 s alone, and two side by side 14.6 and 16.8 s. More jobs than cores therefore only add CPU time. Changes for the second attempt:
+- The trim's clock starts one period before TRIM, at 355 us, in place of 5 us: the edges before TRIM find the sequencer idle. RST_N is now pulled low at 5 us, as in the field decks, so that Icarus resets every flop; without that falling edge the flops stayed unknown until the first clock, and DONE read as risen at 43 us. On tt sample 1 the deck took 12.1 s alone against 13.7 s, with the same codes and a supply current within 0.001 %. The trim sweep of section 20.2 ran with the clock from 5 us.
+- The harvest's second start has the chosen length, and extrapolates with the approach's own ratio of its last two cycle-to-cycle changes; in the switch-length fault every one of the 15 harvests takes it.
+- The macro's harvest is read over cycles 2 to 4 of a 20 ms run. Its row is the mean VOUT, which the core's harvests of `make harvest-compare` read over those cycles within 0.9 mV of their 70 ms reference.
+- hosvane gets as many jobs as there are cores in place of 1.5 times as many, and hv_core two.
+
+The second attempt is the final run: `.ci/run` on a clean clone of commit fac5ee0 with an empty HOME on 8 cores exited 0 in 1246 s, every configuration SIGNOFF PASS.
+
+| Part | Wall time | CPU time | Result |
+|---|---|---|---|
+| hosvane | 1093 s: spec 484 s, faults 608 s | 80.3 core-min | SIGNOFF PASS |
+| hosvane_top | 671 s from the end of hosvane's spec check: trim 444 to 465 s and harvest 100 to 182 s a corner | 30.6 core-min | SIGNOFF PASS |
+| hv_core | 185 s | 4.1 core-min | SIGNOFF PASS |
+| build | 84 s | 1.8 core-min | |
+| tests | 41 s, beside the sign-off | 0.6 core-min | 123 passed, 0 failed |
+| whole run | 1246 s | 117.5 core-min | exit 0 |
+
+It is inside both budgets, with 2 % of the CPU time's to spare, which the spread above can use up on a later run. Alone on this machine the same work would take about 117.5 / 1.45, or 81 core-minutes; on a 2-core machine 1.75 times slower that is about 142 core-minutes, or about 75 minutes of wall time. That is an estimate from these figures, not a run.
+
+Against the CI run of 03cf26e: offset_trimmed 1.21, 1.15 and 1.81 mV at tt, ss_cold and ff_hot against 1.58, 2.15 and 1.81 mV; the untrimmed sigma 0.874 and 1.032 mV against 0.87 and 1.03 mV; eta 96.6, 95.1 and 94.6 % against 96.7, 95.2 and 94.9 %, which counted the capacitor's release; eta_light 92.2, 92.2 and 85.9 % against 93.3, 94.8 and 87.0 %; model_eta 0.17, 0.39 and 0.07 points against 0.47, 0.60 and 0.44. Every fault is still caught at every corner: the inverted trim bus on offset_trimmed (7.96 to 13.29 mV held in all 30 samples), the switch length on veff (69.0 to 79.6 % in all 15, each after its second start), the majority's last vote on seq_bench (64 failures), and the open drain wire on hv_core's LVS.
 
 Rejected on the way:
 - A DC sweep of the sense pin for the static threshold, coarse and then fine: 13 s for 101 points, each point near the threshold taking about 100 Newton iterations with gmin steps.
