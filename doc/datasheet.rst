@@ -562,7 +562,7 @@ The core and the sequencer have the following areas.
 .. image:: hv_trimseq_routed.png
 
 The figures of sections 5, 6.2, 6.3, 7 and 8 come from ``signoff run
-signoff/hosvane.toml`` in ``.ci/run`` on a clean clone of commit fac5ee0,
+signoff/hosvane.toml`` in ``.ci/run`` on a clean clone of commit 3ac4d9f,
 with the trim at the 20 kHz clock, the held offset read as a static
 threshold and the harvest started in the transducer's steady state
 (doc/design_notes.md section 20).

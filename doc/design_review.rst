@@ -307,7 +307,7 @@ stand in signoff/pending.
        clock is 20 kHz, first vote at 100 us. ``make trim-sweep`` (extracted
        core): all 60 codes of the offset row's samples equal at 20 kHz with
        1 us and 100 ns steps and at 10 kHz. In ``.ci/run`` on a clean
-       clone of commit fac5ee0, offset_trimmed: met, 1.21, 1.15 and
+       clone of commit 3ac4d9f, offset_trimmed: met, 1.21, 1.15 and
        1.81 mV at tt, ss_cold and ff_hot (1.58, 2.15 and 1.81 mV at
        100 kHz), and every configuration ended SIGNOFF PASS. In 56 of 60
        comparators the code below the found one holds less offset at 27 C
@@ -320,9 +320,9 @@ stand in signoff/pending.
      - A budget of 30 minutes of wall time and 120 core-minutes, printed
        by ``.ci/run``; faster methods compared with the old ones on the
        same samples.
-     - Resolved. ``.ci/run`` on a clean clone of commit fac5ee0 with an
-       empty HOME on 8 cores: exit 0 in 1246 s and 117.5 core-minutes as
-       it prints them (hosvane 80.3, hosvane_top 30.6, hv_core 4.1). The
+     - Resolved. ``.ci/run`` on a clean clone of commit 3ac4d9f with an
+       empty HOME on 8 cores: exit 0 in 1126 s and 111.4 core-minutes as
+       it prints them (hosvane 76.3, hosvane_top 28.9, hv_core 3.7). The
        static offset reads within 3.74 uV of the ramp decks on all 30
        samples (``make offset-compare``), and the harvest within 0.17
        points of eta of a settled 70 ms reference, 0.67 points at the one

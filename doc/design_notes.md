@@ -548,18 +548,20 @@ CPU time on this machine grows when every core is busy: eight copies of the same
 - The macro's harvest is read over cycles 2 to 4 of a 20 ms run. Its row is the mean VOUT, which the core's harvests of `make harvest-compare` read over those cycles within 0.9 mV of their 70 ms reference.
 - hosvane gets as many jobs as there are cores in place of 1.5 times as many, and hv_core two.
 
-The second attempt is the final run: `.ci/run` on a clean clone of commit fac5ee0 with an empty HOME on 8 cores exited 0 in 1246 s, every configuration SIGNOFF PASS.
+The second attempt, `.ci/run` on a clean clone of commit fac5ee0 with an empty HOME on 8 cores, exited 0 in 1246 s and 117.5 core-minutes: hosvane 80.3 (spec 484 s, faults 608 s), hosvane_top 30.6, hv_core 4.1, the build 1.8 and the tests 0.6 core-minutes. That is inside both budgets but with 2 % of the CPU time's to spare, which the spread above can use up on a later run. For the third attempt hosvane gets three jobs for every four cores (six here), which leaves a core to the tests and to hosvane_top's late start; no bench changed.
+
+The third attempt is the final run: `.ci/run` on a clean clone of commit 3ac4d9f with an empty HOME on 8 cores exited 0 in 1126 s, every configuration SIGNOFF PASS. Its spec/values.csv is the same file as that of the second run, to the last digit.
 
 | Part | Wall time | CPU time | Result |
 |---|---|---|---|
-| hosvane | 1093 s: spec 484 s, faults 608 s | 80.3 core-min | SIGNOFF PASS |
-| hosvane_top | 671 s from the end of hosvane's spec check: trim 444 to 465 s and harvest 100 to 182 s a corner | 30.6 core-min | SIGNOFF PASS |
-| hv_core | 185 s | 4.1 core-min | SIGNOFF PASS |
+| hosvane | 1037 s: spec 419 s, faults 617 s | 76.3 core-min | SIGNOFF PASS |
+| hosvane_top | 622 s from the end of hosvane's spec check: trim 429 to 467 s and harvest 83 to 146 s a corner | 28.9 core-min | SIGNOFF PASS |
+| hv_core | 142 s | 3.7 core-min | SIGNOFF PASS |
 | build | 84 s | 1.8 core-min | |
-| tests | 41 s, beside the sign-off | 0.6 core-min | 123 passed, 0 failed |
-| whole run | 1246 s | 117.5 core-min | exit 0 |
+| tests | 35 s, beside the sign-off | 0.6 core-min | 123 passed, 0 failed |
+| whole run | 1126 s | 111.4 core-min | exit 0 |
 
-It is inside both budgets, with 2 % of the CPU time's to spare, which the spread above can use up on a later run. Alone on this machine the same work would take about 117.5 / 1.45, or 81 core-minutes; on a 2-core machine 1.75 times slower that is about 142 core-minutes, or about 75 minutes of wall time. That is an estimate from these figures, not a run.
+It is inside both budgets: 63 % of the 30 minutes and 93 % of the 120 core-minutes. Alone on this machine the same work would take about 111.4 / 1.45, or 77 core-minutes; on a 2-core machine 1.75 times slower that is about 135 core-minutes, or about 70 minutes of wall time. That is an estimate from these figures, not a run.
 
 Against the CI run of 03cf26e: offset_trimmed 1.21, 1.15 and 1.81 mV at tt, ss_cold and ff_hot against 1.58, 2.15 and 1.81 mV; the untrimmed sigma 0.874 and 1.032 mV against 0.87 and 1.03 mV; eta 96.6, 95.1 and 94.6 % against 96.7, 95.2 and 94.9 %, which counted the capacitor's release; eta_light 92.2, 92.2 and 85.9 % against 93.3, 94.8 and 87.0 %; model_eta 0.17, 0.39 and 0.07 points against 0.47, 0.60 and 0.44. Every fault is still caught at every corner: the inverted trim bus on offset_trimmed (7.96 to 13.29 mV held in all 30 samples), the switch length on veff (69.0 to 79.6 % in all 15, each after its second start), the majority's last vote on seq_bench (64 failures), and the open drain wire on hv_core's LVS.
 
