@@ -132,7 +132,8 @@ wrdata {name}.txt vp vn vout i_in i_vddc gn1 gn2
 # ------------------------------------------------------------------------------
 
 def settled(figures, iload, window):
-    """True when the output's stored energy moves by at most SETTLED of the load's."""
+    """Whether the output's stored energy moves by at most SETTLED of the
+    load's energy in the window, and that energy in nJ."""
     load_nj = 1e9 * iload * figures["vout_v"] * (window[1] - window[0]) / FREQUENCY
     return abs(figures["de_out_nj"]) <= SETTLED * load_nj, load_nj
 

@@ -14,7 +14,7 @@ import session  # noqa: E402
 
 MID_CODE      = 16
 SUPPLIES      = (0.6, 0.9, 1.2)       # held code checked at each (V)
-TEMPERATURES  = (0.0, 27.0, 70.0)     # one process each (C)
+TEMPERATURES  = (0.0, 27.0, 70.0)     # held code checked at each (C)
 RAW_SUPPLY    = 0.9
 RAW_TEMP      = 27.0
 
@@ -341,7 +341,7 @@ def code_scan(env, trimmed):
 
 
 # ------------------------------------------------------------------------------
-# Ramp method (the former one, kept for the comparison)
+# Ramp decks side by side
 # ------------------------------------------------------------------------------
 
 def ramps(env, trimmed):

@@ -37,8 +37,8 @@ T_CLOCK       = 50e-6              # tester clock, 20 kHz
 T_RESET       = 100e-6             # RST_N released
 T_TRIM        = 400e-6             # TRIM raised, 5 us before a rising edge
 # The clock runs from one period before TRIM: its edges before then find
-# the sequencer idle and cost a transient's time steps (a quarter of the
-# trim deck's time at tt, with the same codes and supply current)
+# the sequencer idle and cost time steps (12 % of the trim deck's CPU time
+# alone on tt sample 1, with the same codes and supply current)
 T_CLOCK_START = T_TRIM - T_CLOCK + 5e-6   # first rising clock edge, 355 us
 SEARCH_CLOCKS = 25
 TRIM_MAX_STEP = 1e-6               # largest step of the trim transient

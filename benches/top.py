@@ -401,9 +401,8 @@ def first_crossing(table, name, level):
 
 def check_settled(figures, iload):
     """The output's stored energy moves by at most harvest.SETTLED of the load's."""
-    start, end = HARVEST_WINDOW
-    load_nj = 1e9 * iload * figures["vout_v"] * (end - start) / harvest.FREQUENCY
-    if abs(figures["de_out_nj"]) > harvest.SETTLED * load_nj:
+    steady, load_nj = harvest.settled(figures, iload, HARVEST_WINDOW)
+    if not steady:
         raise MeasureError(
             f"the output is still settling: its stored energy changed by "
             f"{figures['de_out_nj']:.3g} nJ in the window, over {100 * harvest.SETTLED:g} % "

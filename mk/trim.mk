@@ -34,46 +34,43 @@ settle: $(BUILD)/xschem/hv_cmp.spice $(BUILD)/xschem/hv_nsw.spice
 	@mv $(SETTLE_DATA).tmp $(SETTLE_DATA)
 	@cat $(SETTLE_DATA)
 
+# Runs bench $(1) through signoff sim at every corner of TRIM_CORNERS with
+# the options $(2), into $(3)/CORNER$(4), keeping what it prints beside it
+define corner_sims
+	@for corner in $(TRIM_CORNERS); do \
+	    echo "$(1): $$corner$(4)"; \
+	    $(SIGNOFF) sim $(CONFIG) $(1) --corner $$corner $(2) -j $(JOBS) --out $(3)/$$corner$(4) \
+	        > $(3)/$$corner$(4).txt 2>&1 || { cat $(3)/$$corner$(4).txt; exit 1; }; \
+	done
+endef
+
+# Writes the table of trim_table.py's mode $(1) on the run folder $(2) to $(3)
+define corner_table
+	@$(PYTHON) benches/trim_table.py $(1) $(2) $(TRIM_CORNERS) > $(3).tmp
+	@mv $(3).tmp $(3)
+	@cat $(3)
+endef
+
 # The search of every sample of the offset row at every corner, at the
 # chosen clock and step, with a 100 ns step, at half the clock and at the
 # former 100 kHz; the static offset of the found code's neighbours; the held
 # offset with the chosen and the former codes. A moved code is listed.
 trim-sweep: $(BENCH_NEEDS)
 	@mkdir -p $(TRIM_RUN) $(dir $(TRIM_DATA))
-	@for corner in $(TRIM_CORNERS); do \
-	    echo "trim-sweep: $$corner"; \
-	    $(SIGNOFF) sim $(CONFIG) trimsweep --corner $$corner --samples $(TRIM_SAMPLES) -j $(JOBS) \
-	        --out $(TRIM_RUN)/$$corner > $(TRIM_RUN)/$$corner.txt 2>&1 || { cat $(TRIM_RUN)/$$corner.txt; exit 1; }; \
-	done
-	@$(PYTHON) benches/trim_table.py sweep $(TRIM_RUN) $(TRIM_CORNERS) > $(TRIM_DATA).tmp
-	@mv $(TRIM_DATA).tmp $(TRIM_DATA)
-	@cat $(TRIM_DATA)
+	$(call corner_sims,trimsweep,--samples $(TRIM_SAMPLES),$(TRIM_RUN),)
+	$(call corner_table,sweep,$(TRIM_RUN),$(TRIM_DATA))
 
 # The offset row's samples with the static method and the former ramp decks
 offset-compare: $(BENCH_NEEDS)
 	@mkdir -p $(COMPARE_RUN) $(dir $(COMPARE_DATA))
-	@for corner in $(TRIM_CORNERS); do \
-	    echo "offset-compare: $$corner"; \
-	    $(SIGNOFF) sim $(CONFIG) offset_compare --corner $$corner --samples $(TRIM_SAMPLES) -j $(JOBS) \
-	        --out $(COMPARE_RUN)/$$corner > $(COMPARE_RUN)/$$corner.txt 2>&1 || { cat $(COMPARE_RUN)/$$corner.txt; exit 1; }; \
-	done
-	@$(PYTHON) benches/trim_table.py compare $(COMPARE_RUN) $(TRIM_CORNERS) > $(COMPARE_DATA).tmp
-	@mv $(COMPARE_DATA).tmp $(COMPARE_DATA)
-	@cat $(COMPARE_DATA)
+	$(call corner_sims,offset_compare,--samples $(TRIM_SAMPLES),$(COMPARE_RUN),)
+	$(call corner_table,compare,$(COMPARE_RUN),$(COMPARE_DATA))
 
 # The harvest row's samples, nominal runs and the light load with the
 # chosen method, the former one and a 70 ms reference from the new start
 harvest-compare: $(BENCH_NEEDS)
 	@mkdir -p $(HARVEST_RUN) $(dir $(HARVEST_DATA))
-	@for corner in $(TRIM_CORNERS); do \
-	    echo "harvest-compare: $$corner"; \
-	    $(SIGNOFF) sim $(CONFIG) harvest_compare --corner $$corner --samples $(HARVEST_SAMPLES) -j $(JOBS) \
-	        --out $(HARVEST_RUN)/$$corner > $(HARVEST_RUN)/$$corner.txt 2>&1 || { cat $(HARVEST_RUN)/$$corner.txt; exit 1; }; \
-	    $(SIGNOFF) sim $(CONFIG) harvest_compare --corner $$corner --samples 0 -j $(JOBS) \
-	        --out $(HARVEST_RUN)/$$corner-nominal > $(HARVEST_RUN)/$$corner-nominal.txt 2>&1 || { cat $(HARVEST_RUN)/$$corner-nominal.txt; exit 1; }; \
-	    $(SIGNOFF) sim $(CONFIG) harvest_compare --corner $$corner --samples 0 --at ip=0.00011 --at iload=5e-06 -j $(JOBS) \
-	        --out $(HARVEST_RUN)/$$corner-light > $(HARVEST_RUN)/$$corner-light.txt 2>&1 || { cat $(HARVEST_RUN)/$$corner-light.txt; exit 1; }; \
-	done
-	@$(PYTHON) benches/trim_table.py harvest $(HARVEST_RUN) $(TRIM_CORNERS) > $(HARVEST_DATA).tmp
-	@mv $(HARVEST_DATA).tmp $(HARVEST_DATA)
-	@cat $(HARVEST_DATA)
+	$(call corner_sims,harvest_compare,--samples $(HARVEST_SAMPLES),$(HARVEST_RUN),)
+	$(call corner_sims,harvest_compare,--samples 0,$(HARVEST_RUN),-nominal)
+	$(call corner_sims,harvest_compare,--samples 0 --at ip=0.00011 --at iload=5e-06,$(HARVEST_RUN),-light)
+	$(call corner_table,harvest,$(HARVEST_RUN),$(HARVEST_DATA))
