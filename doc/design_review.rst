@@ -322,7 +322,9 @@ stand in signoff/pending.
        same samples.
      - Resolved. ``.ci/run`` on a clean clone of commit 3ac4d9f with an
        empty HOME on 8 cores: exit 0 in 1126 s and 111.4 core-minutes as
-       it prints them (hosvane 76.3, hosvane_top 28.9, hv_core 3.7). The
+       it prints them (hosvane 76.3, hosvane_top 28.9, hv_core 3.7); on
+       commit 8552123, with no bench changed, 1273 s and 119.9
+       core-minutes, so the CPU budget holds with little to spare. The
        static offset reads within 3.74 uV of the ramp decks on all 30
        samples (``make offset-compare``), and the harvest within 0.17
        points of eta of a settled 70 ms reference, 0.67 points at the one

@@ -52,7 +52,7 @@ The figures below come from `signoff run signoff/hosvane.toml` in `.ci/run` on a
 
 The core is 750.64 x 95.46 um (hv_core.area_um2 = 71604 um2), with 424 extracted MOSFETs and 4.0 pF of wiring capacitance, and the routed sequencer 70 x 70 um with 207 cells, its pins placed for the macro. The current drawn from VOUT other than the load and the comparators (leak_ua) is at most 0.0002 uA at tt, 0.0001 uA at ss_cold and 0.055 uA at ff_hot, where the core's own off-state current at 70 C remains. `signoff run signoff/hv_core.toml` ends SIGNOFF PASS: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match, and core_function on the extracted core alone. All four planted faults are caught: the inverted trim bus on offset_trimmed (code 1 at 0 or 31, 7.96 to 13.29 mV held in all 30 samples), the switch length of 15 for 0.15 um on veff (69.0 to 79.6 %), the last decision for the majority on seq_bench (64 failures), and one unit of the layout's input pair off its drain wire on LVS. signoff/pending holds one unmet crossing outside the locked rows (VOUT at 0.6 V at ss, 0 C under a heavy load), the voltage doubler, and the review findings still to build (DR17, DR18, DR21 and DR24 to DR27). 
 
-The trim runs at a tester clock of 20 kHz, chosen from the comparator's test-mode settling (`make settle`: the slowest 0.5 LSB step is 37.3 us, the search's first trial at ss, on the schematic comparator with the core's wiring); the former 100 kHz left 5 of the 10 ss_cold samples at code 16 on both comparators. In `make trim-sweep` every code of the offset row's 30 samples is the same at 20 kHz with 1 us and 100 ns steps and at 10 kHz. The held offset is read as a static threshold on operating points (benches/offset.py), within 3.74 uV of the former ramp decks on the same samples (`make offset-compare`), and the harvest starts in the transducer's steady state and runs 35 ms (`make harvest-compare`, doc/design_notes.md section 20). That `.ci/run` took 1126 s of wall time and 111.4 core-minutes of CPU on 8 cores (hosvane 76.3, hosvane_top 28.9, hv_core 3.7, the build 1.8 and the tests 0.6 core-minutes), against 2864 s and about 315 core-minutes for commit 03cf26e. The datasheet is doc/datasheet.rst.
+The trim runs at a tester clock of 20 kHz, chosen from the comparator's test-mode settling (`make settle`: the slowest 0.5 LSB step is 37.3 us, the search's first trial at ss, on the schematic comparator with the core's wiring); the former 100 kHz left 5 of the 10 ss_cold samples at code 16 on both comparators. In `make trim-sweep` every code of the offset row's 30 samples is the same at 20 kHz with 1 us and 100 ns steps and at 10 kHz. The held offset is read as a static threshold on operating points (benches/offset.py), within 3.74 uV of the former ramp decks on the same samples (`make offset-compare`), and the harvest starts in the transducer's steady state and runs 35 ms (`make harvest-compare`, doc/design_notes.md section 20). That `.ci/run` took 1126 s of wall time and 111.4 core-minutes of CPU on 8 cores (hosvane 76.3, hosvane_top 28.9, hv_core 3.7, the build 1.8 and the tests 0.6 core-minutes), against 2864 s and about 315 core-minutes for commit 03cf26e. `.ci/run` on a clean clone of commit 8552123, whose changes since are comments, documents and a refactor of the macro's settling check, gave the same values to the last digit in 1273 s and 119.9 core-minutes (hosvane 80.2, hosvane_top 34.1, hv_core 3.2): the same work takes up to 8 % more CPU time from one run to the next here, so the CPU budget is met with little to spare. The datasheet is doc/datasheet.rst.
 
 ## 3. Layout
 

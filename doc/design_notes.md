@@ -563,6 +563,8 @@ The third attempt is the final run: `.ci/run` on a clean clone of commit 3ac4d9f
 
 It is inside both budgets: 63 % of the 30 minutes and 93 % of the 120 core-minutes. Alone on this machine the same work would take about 111.4 / 1.45, or 77 core-minutes; on a 2-core machine 1.75 times slower that is about 135 core-minutes, or about 70 minutes of wall time. That is an estimate from these figures, not a run.
 
+A confirmation run, `.ci/run` on a clean clone of commit 8552123 (the review's mends since 3ac4d9f: comments, documents, the macro's settling check calling harvest.settled, and one make function for the recorded runs' loops), exited 0 with the same spec/values.csv to the last digit, in 1273 s and 119.9 core-minutes: hosvane 1088 s and 80.2, hosvane_top 737 s and 34.1 (trim 499 to 552 s a corner), hv_core 124 s and 3.2, build 1.8 and tests 0.6 core-minutes. The same work took 111.4 and 119.9 core-minutes in two runs, so the CPU budget holds with little to spare; the next cut would be the macro's trim, whose 52 clock edges take about 140 time steps each on the transistor sequencer.
+
 Against the CI run of 03cf26e: offset_trimmed 1.21, 1.15 and 1.81 mV at tt, ss_cold and ff_hot against 1.58, 2.15 and 1.81 mV; the untrimmed sigma 0.874 and 1.032 mV against 0.87 and 1.03 mV; eta 96.6, 95.1 and 94.6 % against 96.7, 95.2 and 94.9 %, which counted the capacitor's release; eta_light 92.2, 92.2 and 85.9 % against 93.3, 94.8 and 87.0 %; model_eta 0.17, 0.39 and 0.07 points against 0.47, 0.60 and 0.44. Every fault is still caught at every corner: the inverted trim bus on offset_trimmed (7.96 to 13.29 mV held in all 30 samples), the switch length on veff (69.0 to 79.6 % in all 15, each after its second start), the majority's last vote on seq_bench (64 failures), and the open drain wire on hv_core's LVS.
 
 Rejected on the way:
