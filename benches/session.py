@@ -6,8 +6,10 @@ import argparse
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -42,7 +44,7 @@ T_TRIM        = 400e-6             # TRIM raised, 5 us before a rising edge
 # alone on tt sample 1, with the same codes and supply current)
 T_CLOCK_START = T_TRIM - T_CLOCK + 5e-6   # first rising clock edge, 355 us
 SEARCH_CLOCKS = 25
-TRIM_MAX_STEP = 1e-6               # largest step of the trim transient
+TRIM_MAX_STEP = 5e-6               # largest step of the trim transient
 
 # The tester clock comes from the comparator's settling in test mode
 # (benches/blocks/cmp_settle.sp, make settle). The slowest step of 0.5 LSB
@@ -51,8 +53,8 @@ TRIM_MAX_STEP = 1e-6               # largest step of the trim transient
 # the code moves, 100 us at 20 kHz, 2.7 times that.
 #
 # With the decision settled before its votes, the search finds the same
-# codes with 1 us and 100 ns as the largest step (make trim-sweep,
-# doc/design_notes.md, section 20).
+# codes with 100 ns and 1 us as the largest step (make trim-sweep), and
+# with 5 us (doc/design_notes.md, sections 20 and 21.7).
 
 # The relay's 20 Ohm and the 1 uF output settle with a 20 us time constant.
 # The search starts 350 us after the ramp, so that charging the output adds
@@ -392,16 +394,25 @@ def check_log(log, expect=(), may_fail=()):
     return values
 
 
+def child_cpu():
+    """CPU time, user and system, of the child processes waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def run(env, name, deck, expect=(), may_fail=()):
     """Run one deck with ngspice -b in the run folder and check its log."""
     deck_path = env.run_dir / f"{name}.cir"
     log_path = env.run_dir / f"{name}.log"
     deck_path.write_text(deck)
     process_env = dict(os.environ, OMP_NUM_THREADS="1")
+    started, cpu = time.monotonic(), child_cpu()
     with open(log_path, "w") as log_file:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=env.run_dir,
                                 stdout=log_file, stderr=subprocess.STDOUT,
                                 env=process_env, check=False)
+    print(f"ngspice: {name} took {time.monotonic() - started:.1f} s, "
+          f"{child_cpu() - cpu:.1f} s of CPU", flush=True)
     log = log_path.read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exit {result.returncode}, see {log_path}")

@@ -6,9 +6,7 @@
 import argparse
 import math
 import re
-import resource
 import sys
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -519,18 +517,9 @@ def check_settled(figures, iload):
 # Runs
 # ------------------------------------------------------------------------------
 
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def simulate(env, name, deck, expect=()):
-    """One ngspice run through session.run, timed; returns its figures."""
-    started, cpu = time.monotonic(), child_cpu()
-    values = session.run(env, name, deck, expect)
-    print(f"top: {name} simulated in {time.monotonic() - started:.0f} s, "
-          f"{child_cpu() - cpu:.0f} s of CPU")
-    return values
+    """One ngspice run through session.run, which prints its time; its figures."""
+    return session.run(env, name, deck, expect)
 
 
 def check_temperature(env, name, temp):

@@ -646,7 +646,7 @@ The start-up mode now exits non-zero when TRIM or TM rises above a tenth of VOUT
 
 `make antenna` runs beside the sign-off in `.ci/run`, which prints its wall and CPU time with the tests'. The first run of the finished work, `.ci/run` on a clean clone of commit 422d7ca with an empty HOME on 8 cores, exited 0 with every configuration SIGNOFF PASS and 174 tests passed, in 1490 s and 145.5 core-minutes: hosvane 1399 s and 102.0, hosvane_top 735 s and 35.9, hv_core 146 s and 3.8, the build 1.9, the tests 0.7 and the antenna check 1.1 core-minutes. The CPU time is over the budget of 120 core-minutes, against 111.4 and 119.9 for the work of section 20.
 
-The work of a bench did not grow by that much. Side by side on this machine, `signoff sim signoff/hosvane.toml harvest --corner tt --samples 0 -j 1` took 133 s of CPU at commit 82ad53f (before this section's changes, with its own core, wrapper and field decks) and 115 s at 422d7ca. On the same trim deck taken from that CI run, leaving out the three pull-downs, restoring the former RST_N waveform or the former wrapper, or the core extracted without the metal4 bridges each changed its CPU time by less than the spread between runs (21.6 to 24.5 s), and the start-up deck took 23.2 s with the pins open against 22.3 s with the former stand-ins. The top bench's trim does more work, 12.9 % more Newton iterations for its five held edges. The machine itself was slower than during section 20: the same trim deck alone took 21 s and, minutes later, 27 s, and hv_core's unchanged spec check took 129 s in that CI run and 180 s in the next, against 12 to 14 s alone and 124 s for those in section 20. Parsing and expanding the extracted macro's netlist takes about 130 s of CPU before each of the top bench's six transients (a run of its harvest deck that ends at once), which a later cut could attack.
+The work of a bench did not grow by that much. Side by side on this machine, `signoff sim signoff/hosvane.toml harvest --corner tt --samples 0 -j 1` took 133 s of CPU at commit 82ad53f (before this section's changes, with its own core, wrapper and field decks) and 115 s at 422d7ca. On the same trim deck taken from that CI run, leaving out the three pull-downs, restoring the former RST_N waveform or the former wrapper, or the core extracted without the metal4 bridges each changed its CPU time by less than the spread between runs (21.6 to 24.5 s), and the start-up deck took 23.2 s with the pins open against 22.3 s with the former stand-ins. The top bench's trim does more work, 12.9 % more Newton iterations for its five held edges. The machine itself was slower than during section 20: the same trim deck alone took 21 s and, minutes later, 27 s, and hv_core's unchanged spec check took 129 s in that CI run and 180 s in the next, against 12 to 14 s alone and 124 s for those in section 20. The top bench's trim costs 460 s of CPU alone at tt, its harvest 100 s (section 21.7).
 
 A later run, `.ci/run` on a clean clone of commit 1f42c47 (the same code, with the documents and the chip run's table), exited 0 in 1675 s and 162.4 core-minutes, every configuration SIGNOFF PASS and 174 tests passed.
 
