@@ -46,7 +46,9 @@ def header(generator):
 
 def sweep(folder, corners):
     header("make trim-sweep")
-    print("# codes at 20 kHz and 1 us (chosen), 100 ns, 10 kHz and the former 100 kHz with 100 ns;")
+    step = f"{session.TRIM_MAX_STEP * 1e6:g} us"
+    print(f"# codes at 20 kHz and {step} (chosen), 100 ns, 10 kHz and {step}, and the former 100 kHz "
+          "with 100 ns;")
     print("# static offset at 27 C and 0.9 V (mV) of the found code's neighbours;")
     print("# held offset, worst of both comparators over 0.6 to 1.2 V and 0 to 70 C (mV)")
     print("corner   sample  chosen  fine    half    100k    scan1 (code: mV)            "

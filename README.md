@@ -127,7 +127,7 @@ Each bench has a target at CORNER (tt, ss_cold or ff_hot, default tt), run throu
 | `make top-straps` | the trim inputs following the straps at 0.6 V, ss_cold, outside CI |
 | `make top-search` | the top bench on two mismatch samples at tt and ss_cold against a static scan of the same comparators, into doc/data/top_search.txt (outside CI) |
 | `make settle` | the comparator's test-mode settling after trim code steps of 0.5, 1 and 2 LSB, at tt, ss and ff on three samples, into doc/data/cmp_settle.txt (outside CI); the tester clock comes from it |
-| `make trim-sweep` | the search of every offset sample at every corner at 20 kHz with 1 us and 100 ns steps, at 10 kHz and at the former 100 kHz, with the static offset of each found code's neighbours, into doc/data/trim_sweep.txt (outside CI) |
+| `make trim-sweep` | the search of every offset sample at every corner at 20 kHz with the benches' 5 us and with 100 ns steps, at 10 kHz and at the former 100 kHz, with the static offset of each found code's neighbours, into doc/data/trim_sweep.txt (outside CI) |
 | `make offset-compare` | the offset samples read by the static method and by the former ramp decks, into doc/data/offset_compare.txt (outside CI) |
 | `make harvest-compare` | the harvest samples, nominal runs and light point by the chosen method, the former one and a 70 ms reference, into doc/data/harvest_compare.txt (outside CI) |
 | `make compare-runs OLD=DIR` | each figure of two sign-off runs of the same samples side by side, and each bench's job minutes with `python3 benches/compare_runs.py --times`, after a change to a bench's method |
