@@ -653,7 +653,9 @@ with the trim at the 20 kHz clock, the held offset read as a static
 threshold and the harvest started in the transducer's steady state
 (doc/design_notes.md section 20). The run of commit 5f0cbcf, with the
 pull-downs on CLK and RST_N and the logic pins open in every field deck,
-gave the same worst figure for every row (doc/design_notes.md section 21).
+gave the same worst figure for every row (doc/design_notes.md section 21),
+and the run of commit 7cda624, with the trim transient at 5 us steps, the
+same values to the last digit (section 21.7).
 Their transistor figures were simulated on the extracted core, and the
 model's figures are marked as such.
 Section 6.1 and its table come from ``make model-sweep`` at commit bfcb265,

@@ -312,7 +312,10 @@ section 21.
        100 kHz), and every configuration ended SIGNOFF PASS. In 56 of 60
        comparators the code below the found one holds less offset at 27 C
        and 0.9 V, by the late segment's designed shift
-       (doc/design_notes.md section 20.3).
+       (doc/design_notes.md section 20.3). ``make trim-sweep`` at commit
+       bce8cda, with the benches' 5 us steps: all 60 codes equal at 5 us,
+       100 ns and 10 kHz, and in 54 of 60 the code below the found one
+       holds less (section 21.7).
    * - DR23
      - serious
      - CI took 2864 s and about 315 core-minutes on 8 cores, beyond a
@@ -330,8 +333,13 @@ section 21.
        points of eta of a settled 70 ms reference, 0.67 points at the one
        point whose reference was still settling (``make harvest-compare``).
        Reopened by the run of commit 5f0cbcf: 1617 s and 157.4
-       core-minutes, on a machine that ran the same decks 1.5 to 2 times
-       slower (signoff/pending ci_cpu_budget).
+       core-minutes. Resolved again by the run of commit 7cda624, with the
+       trim transient at 5 us steps (the same 60 codes and the same
+       values.csv to the last digit as at 1 us) and hosvane at five jobs
+       for every eight cores: exit 0 in 1263 s and 84.5 core-minutes
+       (hosvane 52.9, hosvane_top 25.9, hv_core 2.8), of which the
+       machine's own speed accounts for part (doc/design_notes.md
+       section 21.7).
    * - DR24
      - serious
      - Magic's antenna check of the macro finds 12 violations on the

@@ -25,7 +25,7 @@ The bridge, the comparators and the sequencer are arranged as follows.
     ──▶ VPE, conduction time, switch VDS, VOUT and efficiency against load
 ```
 
-The real-number model rtl/hv_rect_model.sv takes its parameters from block simulations of the extracted core at each corner and is compared with the transistors on power efficiency. The sequencer goes through the kit's stock OpenROAD flow (doc/hv_trimseq_routed.png). `.ci/run` on a clean clone of commit 5f0cbcf, with this work's macro views, field pins and top bench, exited 0 with every configuration SIGNOFF PASS and the same worst figure for every row, in 1617 s and 157.4 core-minutes on 8 cores: the wall time is inside its budget and the CPU time over it, on a machine that ran the same decks 1.5 to 2 times slower than before (doc/design_notes.md section 21.6, signoff/pending ci_cpu_budget). The datasheet is doc/datasheet.rst.
+The real-number model rtl/hv_rect_model.sv takes its parameters from block simulations of the extracted core at each corner and is compared with the transistors on power efficiency. The sequencer goes through the kit's stock OpenROAD flow (doc/hv_trimseq_routed.png). `.ci/run` on a clean clone of commit 7cda624, with this work's macro views, field pins and top bench and the trim transient at 5 us steps, exited 0 with every configuration SIGNOFF PASS and the same worst figure for every row, in 1263 s and 84.5 core-minutes on 8 cores, inside the budgets of 30 minutes and 120 core-minutes (doc/design_notes.md section 21.7). The datasheet is doc/datasheet.rst.
 
 ## 2. Results
 
@@ -52,7 +52,7 @@ The figures below come from `signoff run signoff/hosvane.toml` in `.ci/run` on a
 
 The core is 750.64 x 95.46 um (hv_core.area_um2 = 71604 um2), with 424 extracted MOSFETs and 4.0 pF of wiring capacitance, and the routed sequencer 70 x 70 um with 207 cells, its pins placed for the macro. The current drawn from VOUT other than the load and the comparators (leak_ua) is at most 0.0002 uA at tt, 0.0001 uA at ss_cold and 0.055 uA at ff_hot, where the core's own off-state current at 70 C remains. `signoff run signoff/hv_core.toml` ends SIGNOFF PASS: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match, and core_function on the extracted core alone. All four planted faults are caught: the inverted trim bus on offset_trimmed (code 1 at 0 or 31, 7.96 to 13.29 mV held in all 30 samples), the switch length of 15 for 0.15 um on veff (69.0 to 79.6 %), the last decision for the majority on seq_bench (64 failures), and one unit of the layout's input pair off its drain wire on LVS. signoff/pending holds one unmet crossing outside the locked rows (VOUT at 0.6 V at ss, 0 C under a heavy load), the voltage doubler, the review findings still to build (DR17, DR18 and DR21), the tool row antenna_rules, and the macro's start-up levels of TRIM and TM (top_startup_levels). 
 
-The trim runs at a tester clock of 20 kHz, chosen from the comparator's test-mode settling (`make settle`: the slowest 0.5 LSB step is 37.3 us, the search's first trial at ss, on the schematic comparator with the core's wiring); the former 100 kHz left 5 of the 10 ss_cold samples at code 16 on both comparators. In `make trim-sweep` every code of the offset row's 30 samples is the same at 20 kHz with 1 us and 100 ns steps and at 10 kHz. The held offset is read as a static threshold on operating points (benches/offset.py), within 3.74 uV of the former ramp decks on the same samples (`make offset-compare`), and the harvest starts in the transducer's steady state and runs 35 ms (`make harvest-compare`, doc/design_notes.md section 20). That `.ci/run` took 1126 s of wall time and 111.4 core-minutes of CPU on 8 cores (hosvane 76.3, hosvane_top 28.9, hv_core 3.7, the build 1.8 and the tests 0.6 core-minutes), against 2864 s and about 315 core-minutes for commit 03cf26e. `.ci/run` on a clean clone of commit 8552123, whose changes since are comments, documents and a refactor of the macro's settling check, gave the same values to the last digit in 1273 s and 119.9 core-minutes (hosvane 80.2, hosvane_top 34.1, hv_core 3.2): the same work takes up to 8 % more CPU time from one run to the next here, so the CPU budget is met with little to spare. The datasheet is doc/datasheet.rst.
+The trim runs at a tester clock of 20 kHz, chosen from the comparator's test-mode settling (`make settle`: the slowest 0.5 LSB step is 37.3 us, the search's first trial at ss, on the schematic comparator with the core's wiring); the former 100 kHz left 5 of the 10 ss_cold samples at code 16 on both comparators. In `make trim-sweep` (at commit bce8cda) every code of the offset row's 30 samples is the same at 20 kHz with the benches' 5 us and with 100 ns steps and at 10 kHz (doc/design_notes.md section 21.7). The held offset is read as a static threshold on operating points (benches/offset.py), within 3.74 uV of the former ramp decks on the same samples (`make offset-compare`), and the harvest starts in the transducer's steady state and runs 35 ms (`make harvest-compare`, doc/design_notes.md section 20). That `.ci/run` took 1126 s of wall time and 111.4 core-minutes of CPU on 8 cores (hosvane 76.3, hosvane_top 28.9, hv_core 3.7, the build 1.8 and the tests 0.6 core-minutes), against 2864 s and about 315 core-minutes for commit 03cf26e. `.ci/run` on a clean clone of commit 8552123, whose changes since are comments, documents and a refactor of the macro's settling check, gave the same values to the last digit in 1273 s and 119.9 core-minutes (hosvane 80.2, hosvane_top 34.1, hv_core 3.2): the same work takes up to 8 % more CPU time from one run to the next here, so the CPU budget is met with little to spare. The datasheet is doc/datasheet.rst.
 
 ## 3. Layout
 
@@ -64,7 +64,7 @@ hv_core places the bridge pair between the two comparators, each switch under it
 
 The drawn macro hosvane (layout/hosvane.tcl, `make macro`) places hv_core, the sequencer routed by the stock flow and the 24 kit buffers, wired by straight metal2 and metal3 runs, with a 2 um metal4 bridge beside every gate at the end of a long run so that Magic's antenna check finds no violation (`make antenna`). It is 831 x 138 um. VOUT and VSS enter from the left edge on metal5, VP and VN leave the upper edge on metal4, and the logic pins sit on metal2 at the lower edge below the sequencer. TRIM, RST_N and CLK have weak pull-downs inside, so in the field they can be left open, while the straps must be tied.
 
-An integrator receives the GDS, a LEF abstract, a black-box Verilog module and the LVS netlist, all built by `make macro` from one pin list, layout/hosvane.pins, and stopped if they disagree with it. The LEF gives every pin its DIRECTION and USE and obstructs li1 and metal1 to metal5 over the whole macro apart from each pin and a clearance around it. `make chip-run` placed and routed the macro in a small chip with the stock flow, the black box's logic pins wired to flops (doc/data/chip_run.txt): every pin had an access point, with no overflow, DRC marker or antenna violation. `.ci/run` on a clean clone of commit 5f0cbcf ended SIGNOFF PASS for the macro (DRC in Magic and KLayout, LVS of the whole macro, the LEF check and the extraction), `make antenna` found no violation, and on the extracted macro, with the sequencer as its own transistors, the top bench found codes 16 and 16 in 25 clocks at each corner, held them and DONE through five more clock edges, and harvested a mean VOUT of 0.923 V at tt, 0.806 V at ss_cold and 1.035 V at ff_hot (top_function, at least 0.6 V), with a power efficiency of 96.74, 95.33 and 94.68 %. `make top-search` compares the search with a static scan of the same comparators on two mismatch samples at tt and ss_cold, and all eight found the expected code (doc/data/top_search.txt). With the logic pins open, TRIM and TM rise above a tenth of VOUT while VOUT is below a transistor's threshold (`make top-startup`, signoff/pending top_startup_levels).
+An integrator receives the GDS, a LEF abstract, a black-box Verilog module and the LVS netlist, all built by `make macro` from one pin list, layout/hosvane.pins, and stopped if they disagree with it. The LEF gives every pin its DIRECTION and USE and obstructs li1 and metal1 to metal5 over the whole macro apart from each pin and a clearance around it. `make chip-run` placed and routed the macro in a small chip with the stock flow, the black box's logic pins wired to flops (doc/data/chip_run.txt): every pin had an access point, with no overflow, DRC marker or antenna violation. `.ci/run` on a clean clone of commit 7cda624 ended SIGNOFF PASS for the macro (DRC in Magic and KLayout, LVS of the whole macro, the LEF check and the extraction), `make antenna` found no violation, and on the extracted macro, with the sequencer as its own transistors, the top bench found codes 16 and 16 in 25 clocks at each corner, held them and DONE through five more clock edges, and harvested a mean VOUT of 0.923 V at tt, 0.806 V at ss_cold and 1.035 V at ff_hot (top_function, at least 0.6 V), with a power efficiency of 96.74, 95.33 and 94.68 %. `make top-search` compares the search with a static scan of the same comparators on two mismatch samples at tt and ss_cold, and all eight found the expected code (doc/data/top_search.txt). With the logic pins open, TRIM and TM rise above a tenth of VOUT while VOUT is below a transistor's threshold (`make top-startup`, signoff/pending top_startup_levels).
 
 ![hosvane](doc/hosvane_layout.png)
 

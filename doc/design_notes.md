@@ -496,7 +496,7 @@ The tester clock is therefore 20 kHz (50 us). A bit's first vote is taken two cl
 
 ### 20.2 The search at other clocks and steps
 
-`make trim-sweep` (doc/data/trim_sweep.txt, benches/trimsweep.py, extracted core) searched every sample of the offset row at every corner, 10 each, at 20 kHz with 1 us as the largest step (the benches' setting), at 20 kHz with 100 ns, at 10 kHz with 1 us, and at the former 100 kHz with 100 ns. All 60 codes are the same in the first three; no code moved, so the list of misses is empty. The trim transient runs with 1 us steps. The tables under doc/data name the commit at which each was written. The sweep's tt and first ss_cold samples read their offsets with one static process per temperature, the later ones with the single process of section 20.4, which read the same figures to six digits.
+This section reads the sweep written at commit d6c8259, before the table was written again at bce8cda (section 21.7). `make trim-sweep` (doc/data/trim_sweep.txt, benches/trimsweep.py, extracted core) searched every sample of the offset row at every corner, 10 each, at 20 kHz with 1 us as the largest step (the benches' setting), at 20 kHz with 100 ns, at 10 kHz with 1 us, and at the former 100 kHz with 100 ns. All 60 codes are the same in the first three; no code moved, so the list of misses is empty. The trim transient runs with 1 us steps. The tables under doc/data name the commit at which each was written. The sweep's tt and first ss_cold samples read their offsets with one static process per temperature, the later ones with the single process of section 20.4, which read the same figures to six digits.
 
 The former 100 kHz found a different code for 5 of 20 comparators at tt, 13 of 20 at ss_cold and 1 of 20 at ff_hot, and stopped at code 16 for 8, 14 and 5 of them; at ss_cold 5 of 10 samples have both codes at 16, as the CI run of 03cf26e showed. With the same static method, the held offset with the 20 kHz codes against the 100 kHz codes, sample by sample:
 
@@ -660,7 +660,46 @@ A later run, `.ci/run` on a clean clone of commit 1f42c47 (the same code, with t
 | antenna check | 77 s, beside the sign-off | 1.1 core-min | no violation |
 | whole run | 1675 s | 162.4 core-min | exit 0 |
 
-The wall time is inside its 30 minutes, and the CPU time is 35 % over its 120 core-minutes, so the budget stands in signoff/pending as ci_cpu_budget. Every row's worst figure is the same as in the run of 3ac4d9f: offset_trimmed 1.21, 1.15 and 1.81 mV at tt, ss_cold and ff_hot, and top_function 0.923, 0.806 and 1.035 V with an efficiency of 96.74, 95.33 and 94.68 % and five held edges at each corner. Three ff_hot samples of offset_trimmed moved (sample 10 from 1.09 to 1.61 mV, sample 5 from 0.92 to 1.21 mV, sample 4 from 1.72 to 1.79 mV); the former run's codes were not kept, so the cause was not traced. The other figures moved by at most 0.014 points. Every fault is still caught.
+The wall time is inside its 30 minutes, and the CPU time is 35 % over its 120 core-minutes, so the budget stood in signoff/pending as ci_cpu_budget until the run of section 21.7. Every row's worst figure is the same as in the run of 3ac4d9f: offset_trimmed 1.21, 1.15 and 1.81 mV at tt, ss_cold and ff_hot, and top_function 0.923, 0.806 and 1.035 V with an efficiency of 96.74, 95.33 and 94.68 % and five held edges at each corner. Three ff_hot samples of offset_trimmed moved (sample 10 from 1.09 to 1.61 mV, sample 5 from 0.92 to 1.21 mV, sample 4 from 1.72 to 1.79 mV); the former run's codes were not kept, so the cause was not traced. The other figures moved by at most 0.014 points. Every fault is still caught.
 
 A last run, `.ci/run` on a clean clone of commit 5f0cbcf (the sequencer's and the chip's flows reading one corners file, flow/corners.mk, and the LEF test input moved into its test), exited 0 in 1617 s and 157.4 core-minutes: hosvane 1518 s and 109.5, hosvane_top 813 s and 39.1, hv_core 186 s and 4.9, the build 2.1, the tests 0.7 and the antenna check 1.1 core-minutes. Every configuration ended SIGNOFF PASS, 174 tests passed, `make antenna` found no violation, every fault was caught, and every row's worst figure is the same as in the run of 1f42c47. The sequencer's own flow gave the same slacks with the shared corners file (16.42 ns setup, 0.261 ns hold), and `make chip-run` on it the same table as at 9d2248d.
 
+
+### 21.7 CI time, second attempt
+
+Every ngspice run of the benches now prints its wall and CPU time in the run's log (benches/session.py). All runs of this section simulate the extracted core or the extracted macro. `signoff run signoff/hosvane.toml --only spec -j 6` at commit 87283be with that print, with up to three other ngspice runs of this section beside it, took 2829 s of CPU in 515 s. The 52 trim transients took 1114 s of it (21.4 s each), the 22 harvests 634 s, one second start 30 s, the 30 offset processes 261 s, the model's block decks 794 s (cycles 615 s, drops 136 s, thresholds 44 s), and the sequencer's flow about 97 s. The faults' runs, read from `signoff run signoff/hosvane.toml --only faults -j 6` (stopped in its own clean spec check once the three faults had ended), took 985 s for the trim-bus fault (30 trims and 30 offset processes) and 1253 s for the switch-length fault (15 trims, 15 harvests and 15 second starts). The trim transient was thus the largest part, 97 runs and about 2200 s of CPU in a CI run.
+
+The trim transient now takes 5 us as its largest step in place of 1 us. On tt sample 1 alone this cut its time points from 3306 to 1920 and its Newton iterations from 8986 to 5897 (2 us gave 2524 and 7310), with the same codes. `signoff sim signoff/hosvane.toml offset --corner CORNER --samples 10 -j 5` at each corner with 5 us found the same 60 codes as the 1 us run above, every untrimmed and held figure the same, and the forced supply's current during the search within 0.24 nA. The spec check with 5 us (`--only spec -j 5`) wrote a spec/values.csv equal to that of the 1 us run to the last digit, in 1984 s of CPU against 2829 s.
+
+The earlier estimate that parsing the extracted macro costs about 130 s before each of the top bench's transients was wrong. That figure came from running the deck by hand without signoff's .spiceinit (`set ngbehavior=hsa`), where the subcircuit expansion of 2447 kit devices took 134 s; with it, parsing and expansion take 7 s. The top bench's trim took 463 s alone at tt, 10048 time points and 35133 Newton iterations. Its power-up to 150 us takes 5033 of those iterations, about 25 a time point, and each 50 us clock period about 305 time points, 280 of them within 1 us of its two edges. Tried on that deck and rejected, with the trial bus T1, T2 and TM, DONE and the codes compared at mid-phase of all 30 clock periods:
+
+| Variant | Iterations at tt | Result |
+|---|---|---|
+| 4 breakpoints a 100 ns edge, none after it | 24712 | same at tt; at ss_cold the search held trial 18 nine clocks longer and had not ended after 25 clocks, at ff_hot TM fell three times in mid-search and the first trial lasted to the 24th edge |
+| 4 breakpoints, three after it (5, 20 and 80 ns) | 24535 | same at tt; differs at ss_cold and ff_hot |
+| 8 breakpoints, three after it | 25188 | same at tt and ff_hot; differs at ss_cold |
+| 20 breakpoints, none after it | 32866 | 5 % fewer iterations, not pursued |
+| VOUT forced to 0.9 V from the operating point, 4 breakpoints | 20584 | the trials stopped at code 20 after the tenth edge and DONE never rose; the cause was not traced, and an operating point can leave a latch that RST_N does not reset at its balance point |
+| power-up ramp of 10 or 200 us in place of 50 us | 6043 and 5310 to 404 us, against 6368 | not pursued |
+
+The macro's trim therefore keeps its 100 ns edges with 20 breakpoints and 8 after each, which at every corner give the search that the RTL makes. Two steps were also rejected on accuracy. The model's block cycles at 10 us moved the returned charge per half-cycle by 7 to 11 % at tt, and the harvest at 20 us read eta within 0.011 points and VOUT within 21 uV over tt's seven runs but the returned charge per cycle 0.047 nC against 0.062 nC. Both keep their steps (5 and 10 us).
+
+`make trim-sweep` at commit bce8cda (doc/data/trim_sweep.txt, 4513 s of CPU in 925 s with eight jobs) searched the offset row's 30 samples at every corner with the benches' 5 us, with 100 ns and at 10 kHz with 5 us, and all 60 codes are the same in the three. Against the sweep at d6c8259, six comparators found another code in all three variants alike: comparator 2 of ss_cold sample 6 (14 for 13), comparator 1 of ff_hot samples 4, 5, 7 and 10 (19 for 18, 16 for 17, 15 for 16 and 15 for 16) and comparator 2 of ff_hot sample 5 (16 for 15). Each comparator's static offset at every code that both sweeps scanned is the same, so the mismatch draws did not change, but the search's decision at one trial did, by one code. These include the ff_hot samples whose held offset moved in section 21.6 (sample 4 from 1.72 to 1.79 mV, sample 5 from 0.92 to 1.21 mV, sample 10 from 1.09 to 1.61 mV). The commits between them changed the trim deck (the clock from 355 us, RST_N pulled low at 5 us, the co-simulation's level reset) and the circuit (the pull-downs on CLK and RST_N, the metal4 bridges on the trim lines). These were not tried one at a time, so which of them moved the decisions is not known. In 54 of 60 comparators the code below the found one now has the smaller static offset at 27 C and 0.9 V, against 56 of 60 at d6c8259.
+
+hosvane now gets five jobs for every eight cores in place of six, which leaves room for hosvane_top's three runs while hosvane's faults run.
+
+`.ci/run` on a clean clone of commit 7cda624 with an empty HOME on 8 cores exited 0 in 1263 s and 84.5 core-minutes. Every configuration ended SIGNOFF PASS, 174 tests passed and `make antenna` found no violation.
+
+| Part | Wall time | CPU time | Result |
+|---|---|---|---|
+| hosvane | 1193 s: spec 389 s, faults 802 s | 52.9 core-min | SIGNOFF PASS |
+| hosvane_top | 529 s: trim 404 to 416 s and harvest 80 to 110 s a corner | 25.9 core-min | SIGNOFF PASS |
+| hv_core | 108 s | 2.8 core-min | SIGNOFF PASS |
+| build | 70 s | 1.5 core-min | |
+| tests | 27 s, beside the sign-off | 0.5 core-min | 174 passed, 0 failed |
+| antenna check | 52 s, beside the sign-off | 0.8 core-min | no violation |
+| whole run | 1263 s | 84.5 core-min | exit 0 |
+
+Its spec/values.csv equals that of the 1 us spec check above to the last digit, so every row's worst figure is the same as in the run of 5f0cbcf (offset_trimmed 1.21, 1.15 and 1.81 mV at tt, ss_cold and ff_hot). top_function read 0.923, 0.806 and 1.035 V with an efficiency of 96.74, 95.33 and 94.68 %, codes 16 and 16 and five held edges at each corner. Every fault was caught with the figures of earlier runs: the inverted trim bus at 7.96 to 13.29 mV, the switch length at 69.0 to 79.6 %, the majority's last vote with 64 failures.
+
+Not all of the cut is the trim's step. hosvane_top's benches did not change, yet its CPU time fell from 39.1 to 25.9 core-minutes, and its trim took 404 to 416 s in this run against 463 s alone on the same machine earlier the same day. The machine's speed and the load beside each run account for that part, as in section 21.6. The step's own share is the spec check's 2829 against 1984 s of CPU, run one after the other.
