@@ -703,3 +703,5 @@ hosvane now gets five jobs for every eight cores in place of six, which leaves r
 Its spec/values.csv equals that of the 1 us spec check above to the last digit, so every row's worst figure is the same as in the run of 5f0cbcf (offset_trimmed 1.21, 1.15 and 1.81 mV at tt, ss_cold and ff_hot). top_function read 0.923, 0.806 and 1.035 V with an efficiency of 96.74, 95.33 and 94.68 %, codes 16 and 16 and five held edges at each corner. Every fault was caught with the figures of earlier runs: the inverted trim bus at 7.96 to 13.29 mV, the switch length at 69.0 to 79.6 %, the majority's last vote with 64 failures.
 
 Not all of the cut is the trim's step. hosvane_top's benches did not change, yet its CPU time fell from 39.1 to 25.9 core-minutes, and its trim took 404 to 416 s in this run against 463 s alone on the same machine earlier the same day. The machine's speed and the load beside each run account for that part, as in section 21.6. The step's own share is the spec check's 2829 against 1984 s of CPU, run one after the other.
+
+A confirmation run, `.ci/run` on a clean clone of commit 3e63fe0 (the trim sweep's table header and these documents), exited 0 in 1297 s and 86.9 core-minutes: hosvane 1221 s and 56.7 (spec 454 s, faults 766 s), hosvane_top 487 s and 23.4, hv_core 128 s and 3.4, the build 1.7, the tests 0.7 and the antenna check 1.0 core-minutes. Every configuration ended SIGNOFF PASS with spec/values.csv and top_function the same to the last digit, 174 tests passed and `make antenna` found no violation.
