@@ -6,7 +6,6 @@ import argparse
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -394,28 +393,25 @@ def check_log(log, expect=(), may_fail=()):
     return values
 
 
-def child_cpu():
-    """CPU time, user and system, of the child processes waited for."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def run(env, name, deck, expect=(), may_fail=()):
     """Run one deck with ngspice -b in the run folder and check its log."""
     deck_path = env.run_dir / f"{name}.cir"
     log_path = env.run_dir / f"{name}.log"
     deck_path.write_text(deck)
     process_env = dict(os.environ, OMP_NUM_THREADS="1")
-    started, cpu = time.monotonic(), child_cpu()
+    started = time.monotonic()
     with open(log_path, "w") as log_file:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=env.run_dir,
-                                stdout=log_file, stderr=subprocess.STDOUT,
-                                env=process_env, check=False)
+        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=env.run_dir,
+                                   stdout=log_file, stderr=subprocess.STDOUT, env=process_env)
+        # wait4 gives this process's own CPU time, also while the model
+        # bench runs two decks side by side
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
     print(f"ngspice: {name} took {time.monotonic() - started:.1f} s, "
-          f"{child_cpu() - cpu:.1f} s of CPU", flush=True)
+          f"{usage.ru_utime + usage.ru_stime:.1f} s of CPU", flush=True)
     log = log_path.read_text(errors="replace")
-    if result.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exit {result.returncode}, see {log_path}")
+    if process.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit {process.returncode}, see {log_path}")
     try:
         return check_log(log, expect, may_fail)
     except SimulationError as error:

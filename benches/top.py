@@ -517,11 +517,6 @@ def check_settled(figures, iload):
 # Runs
 # ------------------------------------------------------------------------------
 
-def simulate(env, name, deck, expect=()):
-    """One ngspice run through session.run, which prints its time; its figures."""
-    return session.run(env, name, deck, expect)
-
-
 def check_temperature(env, name, temp):
     log = (env.run_dir / f"{name}.log").read_text(errors="replace")
     found = session.temperatures(log)
@@ -574,7 +569,7 @@ show m : delvto
 
 def trim(env):
     """Search both codes at 27 C with VOUT forced to 0.9 V; figures and codes."""
-    simulate(env, "trim", trim_deck(env))
+    session.run(env, "trim", trim_deck(env))
     log = check_temperature(env, "trim", session.TEMP_TRIM)
     columns = ["clk", "trim", "rst_n", "done", "vout", "iforce", "itrim"]
     columns += [name for name, _ in code_columns()]
@@ -629,7 +624,7 @@ show m : delvto
 
 def harvest_run(env, trimmed, ip_peak, iload):
     """Harvest with the straps at the codes found; figures of the window."""
-    simulate(env, "harvest", harvest_deck(env, trimmed, ip_peak, iload))
+    session.run(env, "harvest", harvest_deck(env, trimmed, ip_peak, iload))
     log = check_temperature(env, "harvest", env.temp)
     if not session.same_draws(trimmed["fingerprint"], session.fingerprint(log)):
         raise MeasureError("harvest: mismatch draws differ from the trim run")
@@ -710,7 +705,7 @@ tran 5u {STARTUP_STOP:g} 0 10u uic
 
 
 def startup(env):
-    simulate(env, "startup", startup_deck(env))
+    session.run(env, "startup", startup_deck(env))
     check_temperature(env, "startup", env.temp)
     table = load_table(env.run_dir / "startup.txt", STARTUP_COLUMNS)
     return startup_figures(table), startup_faults(table)
@@ -813,7 +808,7 @@ def strap_delay(table, after):
 
 
 def straps(env):
-    simulate(env, "straps", straps_deck(env))
+    session.run(env, "straps", straps_deck(env))
     check_temperature(env, "straps", env.temp)
     table = load_table(env.run_dir / "straps.txt", ("vout",) + TRIM_BUS)
     passed, failed = strap_checks(table)

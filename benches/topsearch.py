@@ -210,7 +210,7 @@ def scan(env, trimmed):
     """Test-mode shares of DEC per code and harvest-mode thresholds, per comparator."""
     found = {number: trimmed[f"code{number}"] for number in (1, 2)}
     deck, expect = scan_deck(env, found)
-    values = top.simulate(env, "scan", deck, expect)
+    values = session.run(env, "scan", deck, expect)
     log = (env.run_dir / "scan.log").read_text(errors="replace")
     seen = session.temperatures(log)
     if not seen or any(temp != SCAN_TEMP for temp in seen):

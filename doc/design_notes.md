@@ -667,7 +667,7 @@ A last run, `.ci/run` on a clean clone of commit 5f0cbcf (the sequencer's and th
 
 ### 21.7 CI time, second attempt
 
-Every ngspice run of the benches now prints its wall and CPU time in the run's log (benches/session.py). All runs of this section simulate the extracted core or the extracted macro. `signoff run signoff/hosvane.toml --only spec -j 6` at commit 87283be with that print, with up to three other ngspice runs of this section beside it, took 2829 s of CPU in 515 s. The 52 trim transients took 1114 s of it (21.4 s each), the 22 harvests 634 s, one second start 30 s, the 30 offset processes 261 s, the model's block decks 794 s (cycles 615 s, drops 136 s, thresholds 44 s), and the sequencer's flow about 97 s. The faults' runs, read from `signoff run signoff/hosvane.toml --only faults -j 6` (stopped in its own clean spec check once the three faults had ended), took 985 s for the trim-bus fault (30 trims and 30 offset processes) and 1253 s for the switch-length fault (15 trims, 15 harvests and 15 second starts). The trim transient was thus the largest part, 97 runs and about 2200 s of CPU in a CI run.
+Every ngspice run of the benches now prints its wall and CPU time in the run's log (benches/session.py). All runs of this section simulate the extracted core or the extracted macro. `signoff run signoff/hosvane.toml --only spec -j 6` at commit 87283be with that print, with up to three other ngspice runs of this section beside it, took 2829 s of CPU in 515 s. The 52 trim transients took 1114 s of it (21.4 s each), the 22 harvests 634 s, one second start 30 s, the 30 offset processes 261 s, the model's block decks at most 794 s, and the sequencer's flow about 97 s. The model bench runs two block decks side by side, and the first form of the print, which read the CPU time of all children waited for, then also counted a neighbour that had ended; the prints add up to more than the check's whole CPU time. Each run's print now takes its own process's CPU time. The faults' runs, read from `signoff run signoff/hosvane.toml --only faults -j 6` (stopped in its own clean spec check once the three faults had ended), took 985 s for the trim-bus fault (30 trims and 30 offset processes) and 1253 s for the switch-length fault (15 trims, 15 harvests and 15 second starts). The trim transient was thus the largest part, 97 runs and about 2200 s of CPU in a CI run.
 
 The trim transient now takes 5 us as its largest step in place of 1 us. On tt sample 1 alone this cut its time points from 3306 to 1920 and its Newton iterations from 8986 to 5897 (2 us gave 2524 and 7310), with the same codes. `signoff sim signoff/hosvane.toml offset --corner CORNER --samples 10 -j 5` at each corner with 5 us found the same 60 codes as the 1 us run above, every untrimmed and held figure the same, and the forced supply's current during the search within 0.24 nA. The spec check with 5 us (`--only spec -j 5`) wrote a spec/values.csv equal to that of the 1 us run to the last digit, in 1984 s of CPU against 2829 s.
 
