@@ -705,3 +705,5 @@ Its spec/values.csv equals that of the 1 us spec check above to the last digit, 
 Not all of the cut is the trim's step. hosvane_top's benches did not change, yet its CPU time fell from 39.1 to 25.9 core-minutes, and its trim took 404 to 416 s in this run against 463 s alone on the same machine earlier the same day. The machine's speed and the load beside each run account for that part, as in section 21.6. The step's own share is the spec check's 2829 against 1984 s of CPU, run one after the other.
 
 A confirmation run, `.ci/run` on a clean clone of commit 3e63fe0 (the trim sweep's table header and these documents), exited 0 in 1297 s and 86.9 core-minutes: hosvane 1221 s and 56.7 (spec 454 s, faults 766 s), hosvane_top 487 s and 23.4, hv_core 128 s and 3.4, the build 1.7, the tests 0.7 and the antenna check 1.0 core-minutes. Every configuration ended SIGNOFF PASS with spec/values.csv and top_function the same to the last digit, 174 tests passed and `make antenna` found no violation.
+
+The last run, `.ci/run` on a clean clone of commit aafac5e (each ngspice run's own CPU time in its print, the top bench calling the session runner directly), exited 0 in 1242 s and 83.5 core-minutes: hosvane 1161 s and 52.7, hosvane_top 500 s and 24.5, hv_core 116 s and 3.1, the build 1.7, the tests 0.6 and the antenna check 1.0 core-minutes. Every configuration ended SIGNOFF PASS with spec/values.csv and top_function the same to the last digit, 174 tests passed and `make antenna` found no violation.
