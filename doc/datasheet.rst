@@ -134,7 +134,8 @@ corner at the origin. Positions are pin centres in um from that corner.
 TRIM, RST_N and CLK each have a pull-down inside, an nfet_01v8 of W = 0.42 um
 and L = 8 um with its gate on VOUT. It draws 0.67 uA from a tester at 0.9 V,
 and 14.6 nA at 0.6 V, ss, 0 C (operating points of the schematic). In the field they may be left open, so the macro is in harvest mode
-with the sequencer held in reset, and CODE1, CODE2 and DONE are low. The
+with the sequencer held in reset, and CODE1, CODE2 and DONE are low once VOUT
+is above the transistors' threshold (section 6.2). The
 straps have no pull and must be tied to VOUT or VSS, because they set the
 trim codes in harvest mode.
 
@@ -378,8 +379,9 @@ printed as listed misses, apart from the count.
 ---------------------------
 
 The plot below gives power efficiency and mean VOUT against load at both IP
-values. Lines are the real-number model at each corner, down to VOUT = 0.6 V,
-and points are transistor harvests of the extracted core at tt. The model
+values. Lines are the real-number model at each corner, down to VOUT = 0.6 V.
+Near their heavy ends at ss_cold and tt the extracted core falls below 0.6 V.
+Points are transistor harvests of the extracted core at tt. The model
 takes its parameters from block simulations of the extracted core at each
 corner (section 8).
 
@@ -437,9 +439,10 @@ loads of the plot.
 
 The highest load that keeps VOUT at 0.6 V or more is, by the model, 20 uA
 at tt, 12 uA at ss_cold and 26 uA at ff_hot for IP = 110 uA, and 44, 34 and
-53 uA for IP = 150 uA. At light load the comparators' current takes a growing
-share, and at heavy load the drops of the switch and the pair grow as VOUT,
-which drives their gates, falls.
+53 uA for IP = 150 uA. The extracted core does not hold these loads at
+ss_cold and at tt, where VOUT falls below 0.6 V. At light load the
+comparators' current takes a growing share, and at heavy load the drops of
+the switch and the pair grow as VOUT, which drives their gates, falls.
 
 6.2 Start-up
 ------------
@@ -454,7 +457,8 @@ While VOUT is below a transistor's threshold the logic pins are not held. On
 the extracted macro at tt with CLK, RST_N and TRIM open (`make top-startup`),
 TRIM reached 32.8 mV while VOUT rose from 28 to 155 mV, and TM 0.103 V at
 VOUT = 0.237 V, both above a tenth of VOUT. VOUT still reached 0.8 V at
-17.22 ms.
+17.22 ms. At ff_hot TM and DONE rose to VOUT during start-up while VOUT was
+below the transistors' threshold, and TM then held both switch gates low.
 
 6.3 Offset before and after trim
 --------------------------------
