@@ -401,8 +401,8 @@ section 21.
        built macro (TRIM 32.8 mV at VOUT 28 to 155 mV, TM 0.103 V at
        0.237 V), which stands in signoff/pending as top_startup_levels.
    * - DR28
-     - The datasheet gave model loads that the extracted core does not hold
-       at ss_cold and tt, and open logic pins low during start-up at ff_hot.
+     - The extracted core misses the datasheet's model loads at ss_cold and
+       tt; DONE, given low with pins open, rises in start-up at ff_hot.
      - serious
-     - Datasheet sections 3, 6.1 and 6.2 state both.
-     - Open: DR17_low_edge and top_startup_levels.
+     - Datasheet 3, 6.1, 6.2 say so.
+     - Open in signoff/pending; no make target runs either case.
